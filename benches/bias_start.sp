@@ -1,8 +1,8 @@
 bias_start: start-up of the bias cell on a supply ramp
 
-* The live operating point comes from a first analysis with the supply already up and the core
-* pushed towards conduction by .nodeset. The ramp then starts from a cell that is fully off, and each
-* output is held to that live value, so a cell that stays off never passes.
+* The live operating point comes from a first analysis with the supply already up. The ramp then
+* starts from a cell that is fully off, and each output is held to that live value, so a cell that
+* stays off never passes.
 .param ramp_us=0.1
 .param live=1
 
@@ -36,19 +36,20 @@ vphase2 phase2 0 pulse(0 {vdd} 255n 1n 1n 238n 500n)
 xcharge vcm phase1 sample 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdump vcmi phase2 sample 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsample sample 0 cap_cmim w=5.77u l=5.77u
+* Both switches are off at the operating point, and this node would float. 1 Gohm gives it a DC
+* path for the operating point and draws 0.3 nA in the transient.
+rsample sample 0 1g
 
-* live state
-* Every main node of the cell is set near its live value, since a few set alone leave the operating
-* point to fail at ss_cold.
-.nodeset v(xdut.core_gate)=0.25 v(xdut.degeneration)=0.06 v(xdut.kick)=0
-+ v(xdut.proportional)={vdd-0.5} v(xdut.complementary)={vdd-0.5} v(xdut.cascode)={vdd-0.6}
-+ v(xdut.follower_source)=0.3 v(xdut.level)=0.3 v(vcmi)=0.3 v(xdut.drive)=0.3 v(xdut.tail)=0.66
 .tran 1n {(ramp_us+20)*1u} 0 20n
 
 .control
 save vmeter1#branch vmeter2#branch vmeter3#branch vmeter4#branch vcmi vsupply#branch ramp
 
 * live operating point
+* ngspice falls back on a transient from rest when Newton, gmin and source stepping all fail, and
+* reports that state as the operating point. The fallback is turned off, so a point that does not
+* converge is an error in the log and voids the run.
+optran 1 1 1 0 10u 0
 op
 let iota1_live = vmeter1#branch
 let iota2_live = vmeter2#branch

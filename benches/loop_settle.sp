@@ -1,9 +1,13 @@
-loop_settle: both loops settling 230 ns into an amplify phase, against a long phase's final value
+loop_settle: both loops from power-up, settling, common mode, VCMI and first transfers
 
 * Supplies and references
-* The run starts from rest with the supply ramping in 100 ns, as at power-up, because the operating
-* point of the whole converter does not converge reliably with its floating capacitor plates.
-.param vdd=1.2
+* The run starts from rest with the supply ramping in 100 ns, as at power-up. Reset is held for
+* reset_us, the start-up time, then the product's conversion follows: ten periods of TRACK with
+* offset storage in periods 1 to 8, FIRST in period 10 high, and the measured half period in
+* period 10 low. The second run stretches that half period by stretch to give the final values.
+.param vdd=1.2 reset_us=3 stretch=0
+.param start={reset_us*1e-6}
+.csparam start={reset_us*1e-6}
 vdd vddsource 0 pwl(0 0 100n {vdd})
 rdd vddsource vdd 0.5
 vcm cmsource 0 {vdd/2}
@@ -16,33 +20,40 @@ vrefn refnsource 0 {vdd/2 - 0.25}
 rrefn refnsource vrefn 100
 crefn vrefn 0 100p
 
-* Input
-* x = 0.26 of full scale: FIRST gives 0.13 V, d1 = +1 then sends the residue to -0.24 V, a step
-* of 0.74 R, next to the largest that the thresholds allow, while the reference loop makes its
-* first transfer to R/2 in the same half period.
+* Inputs
+* x = 0.26 of full scale in the main loop: FIRST gives 0.13 V, d1 = +1 then sends the residue to
+* -0.24 V, a step of 0.74 R, next to the largest that the thresholds allow, while the reference
+* loop makes its first transfer to R/2 in the same half period. Two more signal loops take FIRST
+* at +0.984 and -0.984 of full scale, the ends that adc_dc converts.
 vinp inpsource 0 {vdd/2 + 0.065}
 rinp inpsource vinp 100
 cinp vinp 0 20p
 vinn innsource 0 {vdd/2 - 0.065}
 rinn innsource vinn 100
 cinn vinn 0 20p
+vhighp highpsource 0 {vdd/2 + 0.246}
+rhighp highpsource highp 100
+chighp highp 0 20p
+vhighn highnsource 0 {vdd/2 - 0.246}
+rhighn highnsource highn 100
+chighn highn 0 20p
 
-* Clock and modes
-* A short conversion: TRACK for periods 0 to 3 with offset storage in 1 and 2, FIRST in 4 high,
-* and the measured half period 4 low, from 2.25 us. The second run stretches that half by
-* stretch to give the final value.
-.param stretch=0 edge=1n
-vclock clocksource 0 pwl(0 0 {edge} {vdd} 0.25u {vdd} {0.25u+edge} 0 0.5u 0 {0.5u+edge} {vdd}
-+ 0.75u {vdd} {0.75u+edge} 0 1u 0 {1u+edge} {vdd} 1.25u {vdd} {1.25u+edge} 0 1.5u 0 {1.5u+edge} {vdd}
-+ 1.75u {vdd} {1.75u+edge} 0 2u 0 {2u+edge} {vdd} 2.25u {vdd} {2.25u+edge} 0
-+ {2.5u+stretch} 0 {2.5u+stretch+edge} {vdd} {2.75u+stretch} {vdd} {2.75u+stretch+edge} 0)
+* Clock
+* In the stretched run a gate holds the clock low from period 10 low for stretch more.
+vpulse pulse 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+vgate gate 0 pwl(0 1 {start+5.4u} 1 {start+5.401u} {stretch == 0} {start+5.5u+stretch-1n}
++ {stretch == 0} {start+5.5u+stretch} 1)
+bclock clocksource 0 v={v(pulse) * v(gate)}
 rclock clocksource clk 50
-vtrack tracksource 0 pwl(0 {vdd} 2.001u {vdd} {2.001u+edge} 0)
-vaz azsource 0 pwl(0 0 0.501u 0 {0.501u+edge} {vdd} 1.501u {vdd} {1.501u+edge} 0)
-vfirst firstsource 0 pwl(0 0 2.001u 0 {2.001u+edge} {vdd} 2.251u {vdd} {2.251u+edge} 0)
-vconv convsource 0 pwl(0 0 2.251u 0 {2.251u+edge} {vdd})
-* d1 = +1 from the latch after FIRST until the next decision
-vhigh highsource 0 pwl(0 0 2.255u 0 {2.255u+edge} {vdd} {2.505u+stretch} {vdd} {2.505u+stretch+edge} 0)
+
+* Modes as the sequencer drives them
+* Reset ends at the rising edge at start; each mode changes 1 ns after its edge.
+vtrack tracksource 0 pwl(0 {vdd} {start+5.001u} {vdd} {start+5.002u} 0)
+vaz azsource 0 pwl(0 0 {start+0.501u} 0 {start+0.502u} {vdd} {start+4.501u} {vdd} {start+4.502u} 0)
+vfirst firstsource 0 pwl(0 0 {start+5.001u} 0 {start+5.002u} {vdd} {start+5.251u} {vdd} {start+5.252u} 0)
+vconv convsource 0 pwl(0 0 {start+5.251u} 0 {start+5.252u} {vdd})
+* d1 = +1 from the latch after FIRST
+vhigh highsource 0 pwl(0 0 {start+5.255u} 0 {start+5.256u} {vdd})
 rtrack tracksource track 100
 raz azsource az 100
 rfirst firstsource first 100
@@ -51,7 +62,8 @@ rhigh highsource high 100
 rlow low 0 100
 rzero zero 0 100
 
-* Both loops as in adc_core, with the comparators' input capacitors as load
+* Both loops as in adc_core, with the comparators' input capacitors as load and adc_core's wire
+* loads between the cells
 xbias vdd 0 ibsig ibref ibspare1 ibspare2 vcmi bias
 rspare1 ibspare1 0 40k
 rspare2 ibspare2 0 40k
@@ -64,14 +76,47 @@ xrefcore rsump rsumn routp routn vrefp vrefn vcm vcm vcm vcm vcm vcm vcm vcm rou
 + ln lne lf lfe hc hce trk trke 0 0 vdd 0 sccore
 cloadp soutp 0 200f
 cloadn soutn 0 200f
-cw1 ssump 0 20f
-cw2 ssumn 0 20f
-cw3 rsump 0 20f
-cw4 rsumn 0 20f
+cw1 ssump 0 10f
+cw2 ssumn 0 10f
+cw3 rsump 0 10f
+cw4 rsumn 0 10f
 cw5 soutp 0 40f
 cw6 soutn 0 40f
 cw7 routp 0 80f
 cw8 routn 0 80f
+
+* Signal loops for the end points
+* Their own bias cell feeds them. They decide d = 0 and never take the reference, which FIRST does
+* not use, so they leave the reference loop's load as in adc_core.
+xbiasend vdd 0 ibplus ibminus ibspare3 ibspare4 vcmiend bias
+rspare3 ibspare3 0 40k
+rspare4 ibspare4 0 40k
+xplusamp vdd 0 psumn psump poutp poutn vcm ibplus az ck1 ck2 ota
+xpluscore psump psumn poutp poutn highp highn highp highn poutp poutn vcm vcm poutp poutn vcm vcm vcm vcmiend
++ hc hce hf hfe lc lce trk trke 0 0 vdd 0 sccore
+xminusamp vdd 0 msumn msump moutp moutn vcm ibminus az ck1 ck2 ota
+xminuscore msump msumn moutp moutn highn highp highn highp moutp moutn vcm vcm moutp moutn vcm vcm vcm vcmiend
++ hc hce hf hfe lc lce trk trke 0 0 vdd 0 sccore
+cploadp poutp 0 200f
+cploadn poutn 0 200f
+cmloadp moutp 0 200f
+cmloadn moutn 0 200f
+cw9 psump 0 10f
+cw10 psumn 0 10f
+cw11 msump 0 10f
+cw12 msumn 0 10f
+cw13 poutp 0 40f
+cw14 poutn 0 40f
+cw15 moutp 0 40f
+cw16 moutn 0 40f
+
+* VCMI's own level
+* A third bias cell with no load on VCMI gives the DC level that VCMI is judged against.
+xbiasidle vdd 0 ibspare5 ibspare6 ibspare7 ibspare8 vcmiidle bias
+rspare5 ibspare5 0 40k
+rspare6 ibspare6 0 40k
+rspare7 ibspare7 0 40k
+rspare8 ibspare8 0 40k
 
 * Measurement instant
 * An ideal line, matched at both ends, delays a copy of the low-half phase by 230 ns at half its
@@ -80,31 +125,111 @@ bcopy lccopy 0 v={v(lc)}
 rsend lccopy lcline 1k
 tdelay lcline 0 lcdelayed 0 z0=1k td=230n
 rterm lcdelayed 0 1k
+
+* Observed quantities
 bsignal signal 0 v={v(soutp) - v(soutn)}
 breference reference 0 v={v(routp) - v(routn)}
+binput input 0 v={v(vinp) - v(vinn)}
+bplus plus 0 v={v(poutp) - v(poutn)}
+bplusin plusin 0 v={v(highp) - v(highn)}
+bminus minus 0 v={v(moutp) - v(moutn)}
+bfull full 0 v={v(vrefp) - v(vrefn)}
+bsigcm sigcm 0 v={abs((v(soutp) + v(soutn))/2 - v(vcm))}
+brefcm refcm 0 v={abs((v(routp) + v(routn))/2 - v(vcm))}
+bpluscm pluscm 0 v={abs((v(poutp) + v(poutn))/2 - v(vcm))}
+bminuscm minuscm 0 v={abs((v(moutp) + v(moutn))/2 - v(vcm))}
+bvcmidev vcmidev 0 v={abs(v(vcmi) - v(vcmiidle))}
+bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 
-* CMFB start
-* The CMFB control nodes have no DC path, and from zero the switched-capacitor loop takes over
-* 2 us to pull the outputs to VCM, so they start near their settled level.
-.ic v(xsigamp.cmcontrol)=0.25 v(xrefamp.cmcontrol)=0.25
 .option method=gear klu
-.save v(signal) v(reference) v(lcdelayed)
-.tran 5n 2.8u uic
+.save v(signal) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
+.save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev)
+.tran 5n {start+5.6u} uic
 
 .control
 run
-meas tran sig_short find v(signal) when v(lcdelayed)=0.3 rise=1 from=2.25u
-meas tran ref_short find v(reference) when v(lcdelayed)=0.3 rise=1 from=2.25u
+
+* Settling, 230 ns into the measured half period
+meas tran sig_short find v(signal) when v(lcdelayed)=0.3 rise=1 from=$&start
+meas tran ref_short find v(reference) when v(lcdelayed)=0.3 rise=1 from=$&start
+
+* FIRST at the three inputs, just before its edge
+let first_end = start + 5.25e-6 - 0.5e-9
+meas tran first_out find v(signal) at=$&first_end
+meas tran first_in find v(input) at=$&first_end
+meas tran plus_out find v(plus) at=$&first_end
+meas tran plus_in find v(plusin) at=$&first_end
+meas tran minus_out find v(minus) at=$&first_end
+
+* Common mode at the end of each amplify phase
+let half_end = start + 5.5e-6 - 0.5e-9
+meas tran cm_first find v(sigcm) at=$&first_end
+meas tran cm_plus find v(pluscm) at=$&first_end
+meas tran cm_minus find v(minuscm) at=$&first_end
+meas tran cm_signal find v(sigcm) at=$&half_end
+meas tran cm_reference find v(refcm) at=$&half_end
+
+* VCMI where top plates open: the end of TRACK, of FIRST and of the measured half period
+let track_end = start + 5e-6
+let first_edge = start + 5.25e-6
+let half_edge = start + 5.5e-6
+meas tran vcmi_track find v(vcmidev) at=$&track_end
+meas tran vcmi_first find v(vcmidev) at=$&first_edge
+meas tran vcmi_half find v(vcmidev) at=$&half_edge
+meas tran vcmiend_track find v(vcmienddev) at=$&track_end
+meas tran vcmiend_first find v(vcmienddev) at=$&first_edge
+
+* Final values from the stretched half period
 alterparam stretch=2u
 reset
-tran 5n 4.8u uic
-meas tran sig_long find v(signal) at=4.49u
-meas tran ref_long find v(reference) at=4.49u
+let stop = start + 7.498e-6
+tran 5n $&stop uic
+let long_end = start + 7.5e-6 - 10e-9
+meas tran sig_long find v(signal) at=$&long_end
+meas tran ref_long find v(reference) at=$&long_end
+meas tran full_scale find v(full) at=$&long_end
+meas tran cm_signal_long find v(sigcm) at=$&long_end
+meas tran cm_reference_long find v(refcm) at=$&long_end
+
+* Figures
 let lsb = 1/1024
 let sig_err_lsb = abs(tran1.sig_short - sig_long) / lsb
 let ref_err_lsb = abs(tran1.ref_short - ref_long) / lsb
 let sig_residue_mv = sig_long * 1000
 let ref_residue_mv = ref_long * 1000
-print sig_err_lsb ref_err_lsb sig_residue_mv ref_residue_mv
+let cm = vector(7)
+let cm[0] = tran1.cm_first
+let cm[1] = tran1.cm_plus
+let cm[2] = tran1.cm_minus
+let cm[3] = tran1.cm_signal
+let cm[4] = tran1.cm_reference
+let cm[5] = cm_signal_long
+let cm[6] = cm_reference_long
+let out_cm_mv = 1000 * vecmax(cm)
+let deviation = vector(5)
+let deviation[0] = tran1.vcmi_track
+let deviation[1] = tran1.vcmi_first
+let deviation[2] = tran1.vcmi_half
+let deviation[3] = tran1.vcmiend_track
+let deviation[4] = tran1.vcmiend_first
+let vcmi_dev_mv = 1000 * vecmax(deviation)
+let reference_gain = ref_long / (full_scale / 2)
+let gain = vector(3)
+let gain[0] = tran1.first_out / tran1.first_in
+let gain[1] = tran1.plus_out / tran1.plus_in
+let gain[2] = tran1.minus_out / (-tran1.plus_in)
+let transfer = vector(4)
+let transfer[0] = abs(reference_gain - 1)
+let transfer[1] = abs(gain[0] - 1)
+let transfer[2] = abs(gain[1] - 1)
+let transfer[3] = abs(gain[2] - 1)
+let first_transfer_err_pct = 100 * vecmax(transfer)
+let first_ratio_err_pct = 100 * vecmax(abs(gain / reference_gain - 1))
+let reference_gain_pct = 100 * reference_gain
+let first_gain_pct = 100 * gain[0]
+let plus_gain_pct = 100 * gain[1]
+let minus_gain_pct = 100 * gain[2]
+print sig_err_lsb ref_err_lsb sig_residue_mv ref_residue_mv out_cm_mv vcmi_dev_mv
+print first_transfer_err_pct first_ratio_err_pct reference_gain_pct first_gain_pct plus_gain_pct minus_gain_pct
 .endc
 .end

@@ -8,14 +8,16 @@ ota_stb: loop gain of the op-amp in the signal and reference loops' amplify netw
 * the 100 fF sense capacitors, under 5% of the output load, which moves the phase by about a degree.
 
 * op-amp with its operating-point paths
-* AZ is low as in conversion and CK2 high. Inside nodes get DC only through 1 Gohm, which sits
-* well below 1 kHz with the capacitors on them: the storage gates rest on the output they held
-* (AZ closed at DC only) and the CMFB control node rests where the switched capacitors settle.
+* AZ is low as in conversion and CK2 high. The storage gates get DC only through 1 Gohm, which
+* sits well below 1 kHz with the capacitors on them, so they rest on the output they held (AZ
+* closed at DC only). The CMFB control node rests where the switched capacitors settle, through
+* 10 Mohm (a pole near 40 kHz): through 1 Gohm the refresh switches' junction leakage at 85 C
+* would move the common mode by tens of millivolts, which the real refresh cancels every period.
 .subckt harness VDD VSS VCM CK2 SUMP SUMN OUTP OUTN HOLDP HOLDN
 xamp VDD VSS SUMP SUMN OUTP OUTN VCM ibias VSS VSS CK2 ota
 ireference VDD ibias 10u
-ecmfb cmset VSS vol='(v(OUTP) + v(OUTN))/2 - v(VCM) + v(ibias)'
-rcmfb cmset xamp.cmcontrol 1g
+ecmfb cmset VSS vol='(v(OUTP) + v(OUTN))/2 - v(VCM) + v(xamp.cmreference)'
+rcmfb cmset xamp.cmcontrol 10meg
 rholdp HOLDP xamp.storep 1g
 rholdn HOLDN xamp.storen 1g
 .ends harness
@@ -169,6 +171,7 @@ let cmsigmag = mag(tcmsig)
 let cmsigphase = 180/pi*cph(tcmsig)
 let cmrefmag = mag(tcmref)
 let cmrefphase = 180/pi*cph(tcmref)
+
 meas ac fsig when sigmag=1 fall=1
 meas ac psig find sigphase when sigmag=1 fall=1
 meas ac fref when refmag=1 fall=1
@@ -177,13 +180,15 @@ meas ac fcmsig when cmsigmag=1 fall=1
 meas ac pcmsig find cmsigphase when cmsigmag=1 fall=1
 meas ac fcmref when cmrefmag=1 fall=1
 meas ac pcmref find cmrefphase when cmrefmag=1 fall=1
-let pm_sig_deg = 180 + psig
-let pm_ref_deg = 180 + pref
+* margins from the crossover phase taken into (-360, 0] deg
+* The continuous phase can start a whole turn away, which would give a margin above 360 deg.
+let pm_sig_deg = 180 + psig - 360*ceil(psig/360)
+let pm_ref_deg = 180 + pref - 360*ceil(pref/360)
 let pm_deg = min(pm_sig_deg, pm_ref_deg)
 let ugf_sig_mhz = 1e-6*fsig
 let ugf_ref_mhz = 1e-6*fref
-let cm_pm_sig_deg = 180 + pcmsig
-let cm_pm_ref_deg = 180 + pcmref
+let cm_pm_sig_deg = 180 + pcmsig - 360*ceil(pcmsig/360)
+let cm_pm_ref_deg = 180 + pcmref - 360*ceil(pcmref/360)
 let cm_pm_deg = min(cm_pm_sig_deg, cm_pm_ref_deg)
 let ugf_cm_sig_mhz = 1e-6*fcmsig
 let ugf_cm_ref_mhz = 1e-6*fcmref

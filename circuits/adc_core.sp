@@ -27,13 +27,15 @@ xrefcore rsump rsumn routp routn VREFP VREFN VCM VCM VCM VCM VCM VCM VCM VCM rou
 xhigh VDD VSS soutp soutn thp thn vcmi ibhigh ctrk cpre clat DH comparator
 xlow VDD VSS soutn soutp thp thn vcmi iblow ctrk cpre clat DL comparator
 
-* Wire loads
-* Estimates for a compact floor plan: 20 fF on each summing node, 40 fF on each residue, 80 fF
-* on each reference output, which runs to the other loop and to both sets of switches.
-xw1 ssump VSS cparasitic c=20f
-xw2 ssumn VSS cparasitic c=20f
-xw3 rsump VSS cparasitic c=20f
-xw4 rsumn VSS cparasitic c=20f
+* Wire loads between the cells
+* The wiring inside ota and sccore comes with their extracted layouts. These estimates stand for
+* the wires between the cells: 10 fF on each summing node from the op-amp to its capacitor array,
+* 40 fF on each residue, which runs to both comparators, and 80 fF on each reference output, which
+* runs to the other loop.
+xw1 ssump VSS cparasitic c=10f
+xw2 ssumn VSS cparasitic c=10f
+xw3 rsump VSS cparasitic c=10f
+xw4 rsumn VSS cparasitic c=10f
 xw5 soutp VSS cparasitic c=40f
 xw6 soutn VSS cparasitic c=40f
 xw7 routp VSS cparasitic c=80f

@@ -89,22 +89,26 @@ xlevel_cascode level cascode level_drain VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.
 xlevel_load level VSS VSS rppd w=0.5u l=456u
 
 * VCMI buffer
-* A PMOS-input amplifier drives an NMOS shunt against a fixed 2.5 uA source, which holds the DC
-* output impedance under 1 kohm for a few microamps. Miller capacitance across the shunt keeps the
-* loop stable into the decoupling capacitor. The pin can sink far more than it can source (2.5 uA).
-* tail, half a unit
-xbuffer_tail tail proportional VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A PMOS-input amplifier drives an NMOS shunt against a fixed 20 uA source. At each phase edge the
+* top-plate, summing-node and comparator resets return charge of either sign, up to about 150 fC,
+* so the pin must source tens of microamps as well as sink them: the shunt turns off and the source
+* recharges the decoupling within a few tens of nanoseconds, well inside the 235 ns to the next
+* top-plate opening. Miller capacitance across the shunt keeps the loop stable into the decoupling.
+* tail, two units (2.5 uA), so the amplifier slews the Miller node in about 20 ns
+xbuffer_tail_proportional tail proportional VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbuffer_tail_complementary tail complementary VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * input pair, 4/1 for a few mV of offset, bulk on the tail for headroom at 1.08 V
 xbuffer_reference drive level tail tail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbuffer_feedback mirror VCMI tail tail sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* load at the shunt's current density
-xbuffer_diode mirror mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbuffer_load drive mirror VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* shunt and its source, 2.5 uA
-xbuffer_shunt VCMI drive VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xbuffer_proportional VCMI proportional VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbuffer_complementary VCMI complementary VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Miller capacitor, 0.5 pF, keeps the output impedance within 1.35 times the bare decoupling's
+* load, 2/1 at 1.25 uA
+xbuffer_diode mirror mirror VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbuffer_load drive mirror VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* shunt, 16/1: 20 uA at rest with its drain at 0.3 V, and several times that when VCMI is pushed up
+xbuffer_shunt VCMI drive VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* source, eight units of each half (20 uA)
+xbuffer_proportional VCMI proportional VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xbuffer_complementary VCMI complementary VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* Miller capacitor, 0.5 pF
 xbuffer_miller drive VCMI cap_cmim w=18.26u l=18.26u
 * decoupling, 2.3 pF, over 2 pF at the low capacitance corner
 xdecouple VCMI VSS cap_cmim w=39u l=39u

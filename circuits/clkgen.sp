@@ -118,9 +118,13 @@ xleo le len VDD VSS clkgen_inverter
 xlep len lep VDD VSS clkgen_inverter
 
 * Enables
+* Outside the conversion window lm rests high, so a latch clocked by lm alone would keep the
+* state it powered up in, and a set one turns lc on through the whole of TRACK. Its gate is
+* therefore taken low with the window, which makes it transparent to conv until the window opens.
+xglm lm active glm VDD VSS clkgen_and
 xenhc conv hm enhc VDD VSS clkgen_latch
 xenhf first hm enhf VDD VSS clkgen_latch
-xenlc conv lm enlc VDD VSS clkgen_latch
+xenlc conv glm enlc VDD VSS clkgen_latch
 
 * Gated phases
 xhc hm enhc hc VDD VSS clkgen_and

@@ -22,33 +22,31 @@ xp3n predb pred VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xp3p predb pred VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * far side to residue
-* Transmission gates, since the far side swings over VCM +- 0.3 V. While tracking, the far side
-* carries only the input capacitor in series with the gates, about 28 fF, so even the 500 kohm
-* that these reach at mid-rail at ss_cold and 1.08 V settle it within 235 ns. They are small
-* because the charge they leave on the held far side follows the residue level, which differs
-* by 125 mV between the two sides at the DH and DL thresholds and so becomes an offset.
-xfrnp farp TRK INP VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfrpp farp trkb INP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xfrnn farn TRK INN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfrpn farn trkb INN VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Transmission gates, since the far side swings over VCM +- 0.3 V. 2.5u/5u is about 37 kohm at
+* mid-rail at ss_cold and 1.08 V, 4.1 ns on the 100 fF input capacitor. The charge they leave on
+* the held far side follows the residue level, which differs by 125 mV between the two sides at
+* the DH and DL thresholds, so it becomes an offset that the dummies below take back.
+xfrnp farp TRK INP VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xfrpp farp trkb INP VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=1.7p ps=5.76u pd=11.36u
+xfrnn farn TRK INN VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xfrpn farn trkb INN VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=1.7p ps=5.76u pd=11.36u
 
 * charge cancelling dummies
-* Half-size devices that turn on just after their switch turns off and take back about half of
-* its channel charge.
-xdnp farp trkb farp VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdpp farp trkd farp VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdnn farn trkb farn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdpn farn trkd farn VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Devices that turn on just after their switch turns off and take back its channel charge. They
+* are as wide as the switch rather than half, because the far side receives more than half of
+* it: at tt the systematic offset is -3.7 mV with these and -8.5 mV with half-size ones.
+xdnp farp trkb farp VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdpp farp trkd farp VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdnn farn trkb farn VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdpn farn trkd farn VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * far side to threshold
-* Larger, since the far side must settle from the held residue to the tap within the 9 ns of
-* PRE with the whole 100 fF on it. About 15 kohm at ss_cold for the +-R/4 taps. For ZERO at
-* mid-rail they reach 46 kohm and up to 15% of the step is left, but b10 weighs one LSB and
-* r10 spans about 500 mV per LSB, so codes move by well under 0.1 LSB.
-xftnp farp pred THP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xftpp farp predb THP VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xftnn farn pred THN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xftpn farn predb THN VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* The far side must settle from the held residue to the tap within the 9 ns of PRE with the whole
+* 100 fF on it. The same size as the residue switches, 4.1 ns on the input capacitor.
+xftnp farp pred THP VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xftpp farp predb THP VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+xftnn farn pred THN VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xftpn farn predb THN VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
 * input capacitors
 * 8.16 um square gives 100 fF; their 0.12% mismatch is a gain error only.

@@ -20,10 +20,13 @@ xcp THP VSS cap_cmim w=18.26u l=18.26u
 xcn THN VSS cap_cmim w=18.26u l=18.26u
 
 * zero switch
-* One transmission gate joins the taps, so both sit at the midpoint and the differential threshold
-* is about 14 mV at r10 (tt), which only shifts the whole transfer curve by under 0.1 LSB.
-xn1 THP ZERO THN VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xp1 THP zerob THN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpi zerob ZERO VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xni zerob ZERO VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* One transmission gate joins the taps, so both sit at the midpoint. It discharges the 1 pF across
+* the taps and half of each 0.5 pF to ground, so 24u/48u (about 3 kohm at mid-rail at ss_cold and
+* 1.08 V) brings them together in about 4 ns. Against the ladder's 12.8 kohm between the taps it
+* leaves a few mV of differential threshold, which only shifts the whole transfer curve.
+xn1 THP ZERO THN VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xp1 THP zerob THN VDD sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* inverter for the PMOS gate, about 80 fF
+xpi zerob ZERO VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xni zerob ZERO VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ladder

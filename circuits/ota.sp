@@ -40,11 +40,20 @@ xtail tail pbias VDD VDD sg13_lv_pmos w=192u l=0.8u ng=48 as=65.28p ad=36.48p ps
 xinp folda INP tail tail sg13_lv_pmos w=80u l=0.5u ng=8 as=27.2p ad=15.2p ps=161.4u pd=80.76u
 xinn foldb INN tail tail sg13_lv_pmos w=80u l=0.5u ng=8 as=27.2p ad=15.2p ps=161.4u pd=80.76u
 
-* folding sinks, 30 uA fixed and 20 uA under CMFB
-xsinka folda IBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=12 as=30.6p ad=17.1p ps=181.4u pd=90.76u
-xsinkb foldb IBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=12 as=30.6p ad=17.1p ps=181.4u pd=90.76u
-xcmsinka folda cmcontrol VSS VSS sg13_lv_nmos w=60u l=2u ng=8 as=20.4p ad=11.4p ps=121.4u pd=60.76u
-xcmsinkb foldb cmcontrol VSS VSS sg13_lv_nmos w=60u l=2u ng=8 as=20.4p ad=11.4p ps=121.4u pd=60.76u
+* folding sinks, 40 uA fixed and 10 uA under CMFB
+* The CMFB devices are small, 20 um2 of gate for both sides, so the control node stays light
+* against the 100 fF sense capacitors and the outputs can pull it to its working level at once.
+xsinka folda IBIAS VSS VSS sg13_lv_nmos w=120u l=2u ng=16 as=40.8p ad=22.8p ps=241.36u pd=120.76u
+xsinkb foldb IBIAS VSS VSS sg13_lv_nmos w=120u l=2u ng=16 as=40.8p ad=22.8p ps=241.36u pd=120.76u
+xcmsinka folda cmcontrol VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xcmsinkb foldb cmcontrol VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* CMFB reference
+* Half a CMFB device as a diode at half its current, 5 uA from the PMOS bias, gives the gate
+* voltage at which the CMFB devices carry their share, whatever their threshold at the corner.
+xcmsource cmsourcefoot pbias VDD VDD sg13_lv_pmos w=16u l=0.8u ng=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xcmsourcecas cmreference pcasc cmsourcefoot VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xcmreplica cmreference cmreference VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * NMOS cascodes, 20 uA
 xncasa OUTN ncasc folda VSS sg13_lv_nmos w=64u l=2u ng=4 as=21.76p ad=12.16p ps=129.4u pd=64.76u
@@ -81,31 +90,33 @@ xazpb OUTP azb storep VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 xsensea OUTN cmcontrol cap_cmim w=8.16u l=8.16u
 xsenseb OUTP cmcontrol cap_cmim w=8.16u l=8.16u
 
-* CMFB refresh capacitors, 50 fF
-* On CK1 each is charged to VCM less the bias diode voltage, and on CK2 it is shared with the
-* sense capacitors, so the outputs settle where the CMFB sinks carry their nominal 20 uA.
-xrefresha chargea dischargea cap_cmim w=5.77u l=5.77u
-xrefreshb chargeb dischargeb cap_cmim w=5.77u l=5.77u
+* CMFB refresh capacitors, 100 fF
+* On CK1 each is charged to VCM less the CMFB reference, and on CK2 it is shared with the sense
+* capacitors. Equal to the sense capacitors, they halve the sense error every period, so the
+* common mode is within a millivolt about ten periods after the bias is up.
+xrefresha chargea dischargea cap_cmim w=8.16u l=8.16u
+xrefreshb chargeb dischargeb cap_cmim w=8.16u l=8.16u
 
 * refresh switches on CK1
-xchargea1n chargea CK1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xchargea1p chargea ck1b VCM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xchargeb1n chargeb CK1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xchargeb1p chargeb ck1b VCM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdischargea1n dischargea CK1 IBIAS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdischargea1p dischargea ck1b IBIAS VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdischargeb1n dischargeb CK1 IBIAS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdischargeb1p dischargeb ck1b IBIAS VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2.5u/5u gates keep 5 ns on 100 fF at mid-rail at ss_cold (switch_rc).
+xchargea1n chargea CK1 VCM VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xchargea1p chargea ck1b VCM VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xchargeb1n chargeb CK1 VCM VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xchargeb1p chargeb ck1b VCM VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdischargea1n dischargea CK1 cmreference VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdischargea1p dischargea ck1b cmreference VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdischargeb1n dischargeb CK1 cmreference VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdischargeb1p dischargeb ck1b cmreference VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * sharing switches on CK2
-xchargea2n chargea CK2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xchargea2p chargea ck2b OUTN VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xchargeb2n chargeb CK2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xchargeb2p chargeb ck2b OUTP VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdischargea2n dischargea CK2 cmcontrol VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdischargea2p dischargea ck2b cmcontrol VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdischargeb2n dischargeb CK2 cmcontrol VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdischargeb2p dischargeb ck2b cmcontrol VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xchargea2n chargea CK2 OUTN VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xchargea2p chargea ck2b OUTN VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xchargeb2n chargeb CK2 OUTP VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xchargeb2p chargeb ck2b OUTP VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdischargea2n dischargea CK2 cmcontrol VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdischargea2p dischargea ck2b cmcontrol VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xdischargeb2n dischargeb CK2 cmcontrol VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdischargeb2p dischargeb ck2b cmcontrol VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * local complements
 xck1bn ck1b CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

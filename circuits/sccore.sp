@@ -1,12 +1,13 @@
 * sccore: capacitor sets A and B of one loop, their switches and local switch drivers
 
 * Switches
-* Bottom plates swing VCM +- 0.25 V, so they take transmission gates. 4u/8u is about 1 kohm at
-* mid-rail at tt, which puts 0.5 ns on a 0.5 pF unit and keeps the switch zero of the feedback
-* path far above the loop's crossover.
+* Bottom plates swing VCM +- 0.25 V, so they take transmission gates. 9u/18u is about 8 kohm at
+* mid-rail at ss_cold and 1.08 V, 4.5 ns on a 0.5 pF unit there. Each device is two fingers with
+* the shared diffusion on b, the side that the op-amp outputs and the references drive, so an off
+* gate puts about 16 fF on b (9 fF for a single-finger 4u/8u) and 19 fF on the plate side.
 .subckt sccore_gate a b c cb VDD VSS
-xn a c b VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp a cb b VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xn a c b VSS sg13_lv_nmos w=9u l=0.13u ng=2 as=1.71p ad=3.06p ps=9.76u pd=19.36u
+xp a cb b VDD sg13_lv_pmos w=18u l=0.13u ng=2 as=3.42p ad=6.12p ps=18.76u pd=37.36u
 .ends sccore_gate
 
 * Drivers

@@ -35,10 +35,18 @@ subcircuit was checked for an internal net whose name equals a port in another c
 Common-mode feedback slow from power-up
 ---------------------------------------
 From an operating point with the CMFB control node at zero, the op-amp outputs sat 0.4 V above
-VCM and took more than 2 us to come down. The control node has no DC path and carries the gates
-of the CMFB sinks, about 2 pF, against 50 fF refresh capacitors, so each clock period corrects
-only a few percent. The benches start that node near its settled level with .ic. The start-up
-time of the CMFB loop is open (signoff/pending).
+VCM and took more than 2 us to come down. The control node had no DC path and carried the gates
+of the CMFB sinks, about 2 pF, against 100 fF of sense and 50 fF of refresh capacitance. Moving it
+by the 0.3 V it needs took tens of refresh periods, and the outputs could not pull it through the
+sense capacitors, which divided their swing by twenty. The first benches started that node near
+its settled level with .ic, which left the sense capacitors' charge wrong, so the common mode
+still sat 50 to 80 mV high at tt when FIRST began. The CMFB now drives two small devices of its
+own (10u/1u, 20 um2 of gate for both sides) at 10 uA of the 50 uA folding current, the refresh
+capacitors equal the sense capacitors (100 fF), and the refresh voltage comes from a diode made of
+half a CMFB device at half its current. The outputs now pull the control node to its working level
+at once, and each refresh period halves what is left. loop_settle, run from rest with no .ic,
+puts each output common mode within 9 mV of VCM at every amplify phase it watches, at tt, ss_hot
+and ss_cold (schematic).
 
 Simulation time of the whole converter
 --------------------------------------
@@ -77,10 +85,37 @@ themselves were right: at ss_hot, where every reading happened to fall after the
 gave whole codes and 0.90 LSB. The bench now reads each code 250 ns into its strobe and still
 fails the run when a strobe is missing or a bit is unknown.
 
-Reference loop short at ss_cold
--------------------------------
-In loop_settle at ss_cold (1.08 V, -40 C), whose TRACK lasts 2 us, the reference loop's first
-transfer gave P = 160 mV instead of 249 mV, and in adc_dc at ss_cold the lowest input converts to
-code 0. The transmission gates that carry levels near VCM +- 0.25 V are close to off at that
-corner (18.7 kohm at mid-rail for a 4u/8u gate), so the sampled reference is not complete. The
-fix, larger or boosted switches, is not made yet; the row stays open in signoff/pending.
+Low-half phases on through TRACK after power-up
+------------------------------------------------
+In loop_settle at ss_cold both loops came out about 37% short (P = 157 mV instead of 250 mV,
+FIRST 82 mV for a 130 mV input), and the first conversion of adc_dc clipped to code 0. The first
+reading blamed the mid-rail switches and then the common mode, but with the CMFB mended and the
+common mode within 9 mV the loss stayed. Saving the switch drivers showed set A's sampling switch
+on through the whole of TRACK, so the bottom plates sat between the input and the op-amp output.
+Outside the conversion window the low-half phase lm rests high, and the latch that enables lc,
+clocked by lm alone, kept whatever state it powered up in. At ss_cold it came up set, and lc ran
+through TRACK in both loops. The first conversion of the first build failed this way and the
+later ones did not, because the first conversion window writes the latch. The latch's gate is
+now lm and the window together, so the latch follows conv (low) until the window opens. With
+this, loop_settle at ss_cold gives FIRST 129.5 mV for 130 mV and P = 248.9 mV (schematic).
+
+Phase margin above 360 degrees
+------------------------------
+ota_stb took the margin as 180 degrees plus the continuous phase at the crossover. On an early
+draft of the op-amp layout the continuous phase started a whole turn away and the bench printed
+pm_deg = 408, which passed the 55 degree row. The crossover phase is now taken into (-360, 0]
+degrees before the margin is formed, so that layout gives 48 degrees and fails.
+
+Common mode shifted by junction leakage in ota_stb
+--------------------------------------------------
+With the wider CMFB switches, ota_stb's gain at the swing edge at ss_hot fell from 43.5 to 31.9
+dB. The bench held the CMFB control node to its ideal level through 1 Gohm, and the switches'
+junction leakage at 85 C across that resistor put the output common mode 72 mV low. The real
+refresh cancels such leakage every period. The bench now holds that node through 10 Mohm, which
+still sits far below the CMFB loop's crossover, and the edge gain is back at 43.5 dB.
+
+Stretched phase ending on a clock edge
+--------------------------------------
+loop_settle's stretched run first went on past the clock edge that ends the stretch, and at
+ss_cold and ff_cold it stopped there with 'timestep too small', after its figures had been read.
+ngspice's error voided the run all the same. The stretched run now ends 2 ns before that edge.
