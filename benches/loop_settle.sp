@@ -143,15 +143,27 @@ bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 
 .option method=gear klu
 .save v(signal) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
-.save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev)
+.save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev) v(lc) v(vdd)
 .tran 5n {start+5.6u} uic
 
 .control
 run
 
 * Settling, 230 ns into the measured half period
-meas tran sig_short find v(signal) when v(lcdelayed)=0.3 rise=1 from=$&start
-meas tran ref_short find v(reference) when v(lcdelayed)=0.3 rise=1 from=$&start
+* The phase starts later at the slow corner (25 ns after the edge at ss_cold), and there the edge
+* that ends it comes before 230 ns. The residues are then read 0.5 ns before that edge, where
+* the next set samples them, so the loop is held to the time it really has.
+let half_edge = start + 5.5e-6
+meas tran supply find v(vdd) at=$&start
+let vdd_half = supply/2
+meas tran phase_start when v(lc)=$&vdd_half rise=1 from=$&start
+meas tran delayed when v(lcdelayed)=0.3 rise=1 from=$&start
+let read_at = delayed
+if read_at > half_edge - 0.5e-9
+  let read_at = half_edge - 0.5e-9
+end
+meas tran sig_short find v(signal) at=$&read_at
+meas tran ref_short find v(reference) at=$&read_at
 
 * FIRST at the three inputs, just before its edge
 let first_end = start + 5.25e-6 - 0.5e-9
@@ -162,7 +174,7 @@ meas tran plus_in find v(plusin) at=$&first_end
 meas tran minus_out find v(minus) at=$&first_end
 
 * Common mode at the end of each amplify phase
-let half_end = start + 5.5e-6 - 0.5e-9
+let half_end = half_edge - 0.5e-9
 meas tran cm_first find v(sigcm) at=$&first_end
 meas tran cm_plus find v(pluscm) at=$&first_end
 meas tran cm_minus find v(minuscm) at=$&first_end
@@ -172,7 +184,6 @@ meas tran cm_reference find v(refcm) at=$&half_end
 * VCMI where top plates open: the end of TRACK, of FIRST and of the measured half period
 let track_end = start + 5e-6
 let first_edge = start + 5.25e-6
-let half_edge = start + 5.5e-6
 meas tran vcmi_track find v(vcmidev) at=$&track_end
 meas tran vcmi_first find v(vcmidev) at=$&first_edge
 meas tran vcmi_half find v(vcmidev) at=$&half_edge
@@ -193,6 +204,7 @@ meas tran cm_reference_long find v(refcm) at=$&long_end
 
 * Figures
 let lsb = 1/1024
+let settle_ns = 1e9*(tran1.read_at - tran1.phase_start)
 let sig_err_lsb = abs(tran1.sig_short - sig_long) / lsb
 let ref_err_lsb = abs(tran1.ref_short - ref_long) / lsb
 let sig_residue_mv = sig_long * 1000
@@ -229,7 +241,7 @@ let reference_gain_pct = 100 * reference_gain
 let first_gain_pct = 100 * gain[0]
 let plus_gain_pct = 100 * gain[1]
 let minus_gain_pct = 100 * gain[2]
-print sig_err_lsb ref_err_lsb sig_residue_mv ref_residue_mv out_cm_mv vcmi_dev_mv
+print sig_err_lsb ref_err_lsb settle_ns sig_residue_mv ref_residue_mv out_cm_mv vcmi_dev_mv
 print first_transfer_err_pct first_ratio_err_pct reference_gain_pct first_gain_pct plus_gain_pct minus_gain_pct
 .endc
 .end
