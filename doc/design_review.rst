@@ -144,3 +144,89 @@ Cases of the second reading
      - Serious
      - Handled by R1 and R3: the last decision is made against zero.
      - Already handled. model_dnl_yield is not built yet.
+
+Findings of the review of the first build
+-----------------------------------------
+
+The first build was read as netlists and waveforms (loop_settle at tt and ss_cold with the
+op-amps' outputs, VCMI and the CMFB control nodes saved), and the amended plan was read once more
+for faults at limits, errors and mode changes. The figures below come from the schematic unless
+marked extracted, from `signoff sim` runs of the named bench on this version, and from the
+sign-off run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R12
+     - The common mode is off from power-up: the CMFB control node carried 2 pF of sink gates
+       against 150 fF of switched capacitance, and the benches preset it with .ic.
+     - Serious
+     - Small CMFB devices of their own (20 um2 of gate), 100 fF refresh capacitors equal to the
+       sense capacitors, a reference diode made of half a CMFB device, and no .ic in any bench.
+     - loop_settle from rest, out_cm_mv: 5.0 mV at tt, 3.3 mV at ss_cold, 3.8 mV at ss_hot
+       (schematic), met against the 20 mV row. The loss at ss_cold that this finding was
+       blamed for had another cause, the low-half enable latch (doc/failures.rst).
+   * - R13
+     - VCMI is pulled around by the charge that the resets return.
+     - Serious
+     - The VCMI buffer sources 20 uA instead of 2.5 uA and its amplifier slews four times faster.
+     - loop_settle, vcmi_dev_mv: 0.8 mV at ss_cold and 3.7 mV at ss_hot (schematic), met
+       against 15 mV.
+   * - R14
+     - Settling judged against a wrong final value.
+     - Serious
+     - loop_settle prints the first transfers: P against R/2, and FIRST against its input at 0.26
+       and +-0.984 of full scale.
+     - first_transfer_err_pct 0.39% at ss_cold and 0.45% at tt (schematic), met against 2%.
+   * - R15
+     - The gain-curve check could not fail.
+     - Serious
+     - gain_curve sweeps the op-amp's DC transfer at VCM and 20 mV either side, and computes the
+       step at the major carry with 9 mV of comparator offset (3 sigma of comp_offset) and the
+       endpoint-fit INL of FIRST. The op-amp's gain is 50.5 to 55.7 dB at mid-swing, under the
+       plan's 60 dB, but these two figures, which are what the gain budget stood for, are met.
+     - carry_step 0.08 to 0.12 LSB (worst at ss_hot), met against 0.2 LSB; first_inl 0.34 LSB at
+       ss_hot, met against 0.5 LSB, and 0.82 LSB at the ff, 1.08 V, 85 C crossing, where the edge
+       gain falls to 37.9 dB (listed in signoff/pending).
+   * - R16
+     - loop_settle's short TRACK stored offsets before the bias was live.
+     - Serious
+     - Reset is held for 3 us, the start-up time, and loop_settle runs the product's ten-period
+       TRACK after it.
+     - bias_start: 1.54 us at ss_cold after a 0.1 us ramp, within the 3 us. loop_settle runs
+       this sequence at every corner.
+   * - R17
+     - Reference settling was never shown at the full step.
+     - Serious
+     - loop_settle now makes the full 250 mV first transfer. The 9u/18u switches add about 0.19 pF
+       to the reference loop's load.
+     - ref_err_lsb 0.0003 LSB at ss_cold and under 0.001 LSB at ss_hot, read at the phase end
+       (schematic), met against 0.5 LSB. At ss_cold the phase starts 25 ns after its edge, so
+       the loops have 225 ns, and the bench reads them there.
+   * - R18
+     - Eight runs from rest are eight first conversions.
+     - Serious
+     - adc_dc runs a ninth conversion pair, the lowest input then the highest, and takes power
+       over the second.
+     - repeat_err_lsb 0 at tt (schematic); the other corners are in the README.
+   * - R19
+     - The first-transfer rows bound each loop alone.
+     - Minor
+     - first_ratio_err_pct, the ratio of FIRST's gain to P's.
+     - 0.012% at ss_cold and 0.019% at tt (schematic), met against 1%.
+   * - R20
+     - Switch RC was counted on two units.
+     - Minor
+     - switch_rc takes each switch on its own capacitor; the bottom-plate gates are 9u/18u.
+     - rc_ns 4.53 ns at ss_cold, met against 5 ns.
+   * - R21
+     - CI under 40 minutes is not supported.
+     - Minor
+     - adc_dc runs its nine conversions at once within the cores; the aim is 45 minutes.
+     - The measured time is in the README.

@@ -119,3 +119,19 @@ Stretched phase ending on a clock edge
 loop_settle's stretched run first went on past the clock edge that ends the stretch, and at
 ss_cold and ff_cold it stopped there with 'timestep too small', after its figures had been read.
 ngspice's error voided the run all the same. The stretched run now ends 2 ns before that edge.
+
+Drawn signal loop off in common mode and transfer
+-------------------------------------------------
+The first drawing of ota and sccore is clean in DRC and LVS, but simulated extracted the loops
+go wrong where the schematic is fine. loop_settle with both cells extracted puts the output common
+mode 51 to 99 mV off VCM, FIRST and P 16 to 35% short, and the signal loop's settling at ss_hot
+at 0.60 LSB, and adc_dc on it converts the lowest input to code 0. The extracted netlists show why:
+switch-drive nets run beside the summing nodes (SUMN to bmid 11.9 fF, SUMP to atop 11.1 fF), the
+top plates of the two sets and sides couple unequally (an_top to bn_top 36 fF, ap_top to bp_top
+4 fF), and the CMFB's refresh plates and storage nodes pick up clock and AZ lines on one side only
+(ck2b to dischargea 12.4 fF, OUTP to storep 12.2 fF against 1.3 fF on the n side). A mirrored
+redraw with shielded high-impedance nets brought every p and n pair within 0.7 fF and the worst
+drive-to-sensitive coupling to 1.6 fF, but it tripled the CMFB control node's capacitance to VSS
+(197 fF against 200 fF of sense capacitors), still left the common mode 30 mV off at tt, and its
+loop_settle runs stopped with 'timestep too small', so it is not taken in. The whole converter is
+therefore signed off on the schematic, and the drawn loop's misses stand in signoff/pending.

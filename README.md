@@ -26,14 +26,15 @@ last decision against zero completes the 1024 codes.
 
 | block | file | what it is |
 | --- | --- | --- |
-| ota | circuits/ota.sp | folded-cascode fully differential op-amp, PMOS input at VCMI, switched-capacitor CMFB, offset storage through an auxiliary pair |
-| sccore | circuits/sccore.sp | capacitor sets A and B (three 0.5 pF cap_cmim units a side), bottom-plate switches, Cf reset, track and flip switches, summing-node reset, local drivers |
+| ota | circuits/ota.sp | folded-cascode fully differential op-amp, PMOS input at VCMI, switched-capacitor CMFB on small devices of its own with a reference diode, offset storage through an auxiliary pair; drawn |
+| sccore | circuits/sccore.sp | capacitor sets A and B (three 0.5 pF cap_cmim units a side), 9u/18u bottom-plate switches, Cf reset, track and flip switches, summing-node reset, local drivers; drawn |
 | comparator | circuits/comparator.sp | 100 fF input capacitors reset onto the threshold, PMOS preamplifier, latch, output latch |
-| bias | circuits/bias.sp | beta multiplier with start-up, op-amp and comparator currents, VCMI |
+| bias | circuits/bias.sp | beta multiplier with start-up, op-amp and comparator currents, VCMI through a shunt buffer with a 20 uA source |
 | ladder | circuits/ladder.sp | rppd ladder for the +-R/4 thresholds, shorted for the last decision |
-| clkgen | circuits/clkgen.sp | non-overlapping phases with early versions, gated by the modes, and comparator strobes |
+| clkgen | circuits/clkgen.sp | non-overlapping phases with early versions, gated by the modes, phase enables cleared outside the conversion window, and comparator strobes |
 | adc_core | circuits/adc_core.sp | both loops, both comparators, ladder, bias and clock generator |
 | sequencer | rtl/sequencer.sv | conversion timing, decisions captured on both edges, code assembly |
+| layout | layout/signal_loop.py | draws ota and sccore from the kit's PCells into build/gds (`make layout`) |
 
 ## Ports of adc_core
 
