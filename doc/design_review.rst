@@ -151,8 +151,8 @@ Findings of the review of the first build
 The first build was read as netlists and waveforms (loop_settle at tt and ss_cold with the
 op-amps' outputs, VCMI and the CMFB control nodes saved), and the amended plan was read once more
 for faults at limits, errors and mode changes. The figures below come from the schematic unless
-marked extracted, from `signoff sim` runs of the named bench on this version, and from the
-sign-off run recorded in the README.
+marked otherwise, from the sign-off run recorded in the README. loop_settle has no figures at tt
+in that run (a solver stop just after its last reading, listed in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +169,9 @@ sign-off run recorded in the README.
      - Serious
      - Small CMFB devices of their own (20 um2 of gate), 100 fF refresh capacitors equal to the
        sense capacitors, a reference diode made of half a CMFB device, and no .ic in any bench.
-     - loop_settle from rest, out_cm_mv: 5.0 mV at tt, 3.3 mV at ss_cold, 3.8 mV at ss_hot
-       (schematic), met against the 20 mV row. The loss at ss_cold that this finding was
+     - loop_settle from rest, out_cm_mv: 3.8 mV at ss_hot, 3.3 mV at ss_cold and 20.4 mV at
+       ff_cold (schematic, sign-off run), so the 20 mV row misses at ff_cold and is listed; 55.4
+       mV with the drawn loop at ss_cold (listed). The loss at ss_cold that this finding was
        blamed for had another cause, the low-half enable latch (doc/failures.rst).
    * - R13
      - VCMI is pulled around by the charge that the resets return.
@@ -183,7 +184,8 @@ sign-off run recorded in the README.
      - Serious
      - loop_settle prints the first transfers: P against R/2, and FIRST against its input at 0.26
        and +-0.984 of full scale.
-     - first_transfer_err_pct 0.39% at ss_cold and 0.45% at tt (schematic), met against 2%.
+     - first_transfer_err_pct 0.34 to 0.63% at ss_hot, ss_cold and ff_cold (schematic), met
+       against 2%; 15.7% with the drawn loop at ss_cold (listed).
    * - R15
      - The gain-curve check could not fail.
      - Serious
@@ -214,12 +216,13 @@ sign-off run recorded in the README.
      - Serious
      - adc_dc runs a ninth conversion pair, the lowest input then the highest, and takes power
        over the second.
-     - repeat_err_lsb 0 at tt (schematic); the other corners are in the README.
+     - repeat_err_lsb 0 at every corner (schematic, sign-off run).
    * - R19
      - The first-transfer rows bound each loop alone.
      - Minor
      - first_ratio_err_pct, the ratio of FIRST's gain to P's.
-     - 0.012% at ss_cold and 0.019% at tt (schematic), met against 1%.
+     - 0.012 to 0.053% at ss_hot, ss_cold and ff_cold (schematic), met against 1%; 13.5% with
+       the drawn loop at ss_cold (listed).
    * - R20
      - Switch RC was counted on two units.
      - Minor
@@ -229,4 +232,4 @@ sign-off run recorded in the README.
      - CI under 40 minutes is not supported.
      - Minor
      - adc_dc runs its nine conversions at once within the cores; the aim is 45 minutes.
-     - The measured time is in the README.
+     - 77 minutes for the whole sign-off run on 8 cores (listed).

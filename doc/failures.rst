@@ -135,3 +135,13 @@ drive-to-sensitive coupling to 1.6 fF, but it tripled the CMFB control node's ca
 (197 fF against 200 fF of sense capacitors), still left the common mode 30 mV off at tt, and its
 loop_settle runs stopped with 'timestep too small', so it is not taken in. The whole converter is
 therefore signed off on the schematic, and the drawn loop's misses stand in signoff/pending.
+
+Solver stops just after the measured half period
+------------------------------------------------
+loop_settle's first run goes on 100 ns past the edge that ends its measured half. In the sign-off
+run of the schematic at tt it stopped there with 'timestep too small', 17 ns after that edge and
+after every figure had been read, and ngspice's error voids the run. A variant that ends 0.2 ns
+before the edge and times its reading from the phase itself ran at tt, ss_hot and ss_cold, but
+stopped the same way at ff_cold, 13 ns into the measured half. A shunt of 1 Tohm on every node
+(rshunt) had already cured the same stop in other runs of the loops. The cause is not found yet,
+and the rows of loop_settle stand in signoff/pending for tt.

@@ -50,50 +50,82 @@ last decision against zero completes the 1024 codes.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet). Unless marked otherwise they come from
-the sign-off run of this version's configuration on a clean clone (`signoff run
-signoff/adc.toml`, CI's command). That run read the adc_dc codes at the strobe's edge, which gave
-some readings between two codes (doc/failures.rst); the adc_dc figures below were recomputed from
-its whole codes and a rerun of the first conversion at tt, ss_cold and ff_cold with the corrected
-readout, which the next sign-off run repeats.
+The whole converter is signed off on the schematic in signoff/adc.toml. The drawn ota and sccore
+are judged in signoff/signal_loop.toml, clean in DRC and LVS and simulated extracted, where their
+loop still misses its common-mode and first-transfer rows (doc/failures.rst). Figures come from
+the sign-off run of commit ab78b61 on a clean clone (`.ci/run`), schematic unless marked. In that
+run loop_settle stopped at tt with 'timestep too small' 17 ns after the edge that ends its
+measured half, after its figures had been read, so its rows have no figure at tt there. The tt
+figures in brackets come from a variant of the bench that ends before that edge (`signoff sim`),
+which moved the same stop to ff_cold and is not taken in. These rows stand in signoff/pending.
 
-| row | limit | figure | where | status |
-| --- | --- | --- | --- | --- |
-| dc_inputs_tt | at most 2 LSB | 0.90 LSB | tt | met (recomputed, see above) |
-| dc_inputs | at most 2 LSB | 0.65 to 0.90 LSB at tt, ss_hot, ff_cold; 4.2 LSB at ss_cold | all corners | pending |
-| opamp_pm | at least 55 deg | 85.6 to 87.5 deg | all corners | met |
-| opamp_cm_pm | at least 55 deg | 81.1 to 87.3 deg | all corners | met |
-| signal_loop_settling | at most 0.5 LSB | 0.094 LSB | worst at ss_hot | met |
-| reference_loop_settling | at most 0.5 LSB | 0.42 LSB | worst at ss_cold | met |
-| comparator_offset | sigma at most 5 mV | 2.72 mV over 50 samples | tt | met |
-| power (project) | at most 1.0 mW | 0.47 mW | tt | met |
-| bias_startup (project) | at most 10 us | 1.44 us | worst at ss_cold, 0.1 us ramp | met |
-| sequencer_bench | 0 failures | 0 of 1548 checks | Icarus | met |
-| model_dnl_yield, model_inl | 99%, 1 LSB | not built | ss_hot, ss_cold | pending |
-| sequencer_reset, sequencer_route, slack rows | 0, 0 ns | not built | flow | pending |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_inputs_tt | at most 2 LSB | 0.90 | | | | schematic | met |
+| dc_inputs | at most 2 LSB | 0.90 | 1.40 | 0.77 | 0.65 | schematic | met |
+| opamp_pm | at least 55 deg | 86.3 | 86.7 | 88.1 | 85.8 | schematic | met |
+| opamp_pm | at least 55 deg | 86.7 | 88.1 | 89.9 | 85.3 | extracted ota | met |
+| opamp_cm_pm | at least 55 deg | 78.4 | 79.1 | 77.7 | 77.6 | schematic | met |
+| signal_loop_settling | at most 0.5 LSB | (0.0036) | 0.017 | 0.0017 | 0.0072 | schematic | pending (tt) |
+| signal_loop_settling | at most 0.5 LSB | | | 0.074 | | extracted loop | met |
+| reference_loop_settling | at most 0.5 LSB | (0.0004) | 0.0002 | 0.0003 | 0.0021 | schematic | pending (tt) |
+| common_mode (project) | at most 20 mV | (6.3) | 3.8 | 3.3 | 20.4 | schematic | pending |
+| common_mode (project) | at most 20 mV | | | 55.4 | | extracted loop | pending |
+| vcmi (project) | at most 15 mV | (0.68) | 3.8 | 0.82 | 0.26 | schematic | pending (tt) |
+| first_transfer (project) | at most 2% | (0.45) | 0.63 | 0.39 | 0.34 | schematic | pending (tt) |
+| first_transfer (project) | at most 2% | | | 15.7 | | extracted loop | pending |
+| first_ratio (project) | at most 1% | (0.011) | 0.053 | 0.012 | 0.015 | schematic | pending (tt) |
+| first_ratio (project) | at most 1% | | | 13.5 | | extracted loop | pending |
+| comparator_offset | sigma at most 5 mV | 2.77 (50 samples) | | | | schematic | met |
+| power | at most 1.0 mW | 0.51 | | | | schematic | met |
+| bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
+| switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 117 | | 72 | | schematic, 20 samples | pending |
+| carry_step (project) | at most 0.2 LSB | | 0.121 | 0.080 | | schematic | met |
+| first_inl (project) | at most 0.5 LSB | 0.027 | 0.342 | 0.036 | 0.016 | schematic | met |
+| sequencer_bench | 0 failures | 0 | | | | Icarus | met |
+| model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
-The eight DC inputs of adc_dc at tt (differential volts) and their codes:
+adc_dc at tt converts the eight DC inputs (differential volts) to these codes, and the lowest then
+the highest input back to back to the same codes (repeat_err_lsb 0 at every corner):
 
 | input (V) | -0.492 | -0.3461 | -0.2087 | -0.0702 | +0.0693 | +0.2081 | +0.3472 | +0.492 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | code | 6 | 155 | 297 | 439 | 583 | 726 | 869 | 1017 |
 
-A planted fault (tests/faults/sequencer_sign.patch, a dropped sign in the code assembly) is caught
-by the sequencer bench. Everything not yet met or built is listed in signoff/pending, which CI
-prints. doc/conversion.rst reads the residues of one conversion, doc/design_review.rst holds the
-review table, and doc/failures.rst the design failures met so far.
+The drawn cells cover 49,426 um2 (ota, 243.9 by 202.7 um) and 85,586 um2 (sccore, 235.1 by 364.0 um), both clean in the
+kit's DRC deck and matched by LVS. Their wiring is loose and far from the plan's area, and it is
+the wiring that spoils the extracted loop. doc/signal_loop_layout.png shows both cells.
+
+The sign-off run of commit ab78b61 took 77 minutes on 8 cores, against the 45 minutes aimed at
+(listed in signoff/pending). Two faults are planted: tests/faults/sequencer_sign.patch, a dropped
+sign in the code assembly, caught by the sequencer bench, and tests/faults/quad_cross_drain.patch,
+a crossed drain in the op-amp's input quad, caught by LVS. A third,
+tests/faults/cmfb_reference.patch, charges the CMFB refresh capacitors from the wrong bias node and
+moves the common mode to 67 mV at tt, but its row misses at ff_cold without it, so it stands
+pending. Everything not yet met or built is listed in signoff/pending, which CI prints.
+doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
+doc/failures.rst the design failures met so far.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice 45,
-Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the
-verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed
-is on the list of open items in signoff/pending.
+Icarus Verilog, KLayout with its Python module and the IHP SG13G2 kit under `$PDK_ROOT`. The last
+line of `signoff run` is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed is on the list of open items in signoff/pending.
 
 | command | what it does |
 | --- | --- |
 | `make` | builds the sequencer for d_cosim and converts the eight DC inputs at tt, printing the codes and the error |
-| `make test` | runs `signoff run signoff/adc.toml`, every bench at every corner; CI runs this |
+| `make layout` | draws ota and sccore into build/gds from the kit's PCells |
+| `make render` | draws the layout and renders doc/signal_loop_layout.png from it |
+| `make test` | runs the project's own tests (pytest), then `signoff run` on signoff/adc.toml and signoff/signal_loop.toml side by side; CI runs this |
+| `make mismatch` | adc_dc at ss_cold over five fixed-seed mismatch samples, outside CI |
 | `make seq_tb` | the self-checking sequencer bench in Icarus |
 
-CI is `.ci/run`. It prints signoff/pending and then calls `make test`.
+Every whole-converter and loop bench starts from rest, with the supply ramping from zero, and holds
+the sequencer's reset for 3 us, the start-up time (the bias is up 1.54 us after a 0.1 us ramp at
+ss_cold, and the CMFB halves what is left of its error every period after that). No bench puts an
+.ic or nodeset on a node inside the IP.
+
+CI is `.ci/run`. It installs pytest, prints signoff/pending and calls `make test`.
