@@ -1,8 +1,9 @@
 One conversion on transistors
 =============================
 
-This is a reading of one conversion of the whole converter at tt (1.2 V, 27 C, schematic), from
-the deck benches/adc_dc.sp run for its first conversion only, with its first input set to
+This is a reading of one conversion of the first build of the whole converter at tt (1.2 V,
+27 C, schematic), before the CMFB, the clock generator's enables, VCMI and the switches were
+changed, from that build's eight-conversion adc_dc deck run for its first conversion only, with its first input set to
 +0.3472 V differential (x = 0.694 of full scale). The residues are read 0.5 ns before the edge
 that ends each half period, where the sampling set opens.
 

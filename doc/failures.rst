@@ -44,9 +44,10 @@ still sat 50 to 80 mV high at tt when FIRST began. The CMFB now drives two small
 own (10u/1u, 20 um2 of gate for both sides) at 10 uA of the 50 uA folding current, the refresh
 capacitors equal the sense capacitors (100 fF), and the refresh voltage comes from a diode made of
 half a CMFB device at half its current. The outputs now pull the control node to its working level
-at once, and each refresh period halves what is left. loop_settle, run from rest with no .ic,
-puts each output common mode within 9 mV of VCM at every amplify phase it watches, at tt, ss_hot
-and ss_cold (schematic).
+at once, and each refresh period halves what is left. In the sign-off run, loop_settle, run
+from rest with no .ic, puts each output common mode within 3.8 mV of VCM at every amplify phase
+it watches at ss_hot and ss_cold, but 20.4 mV from it at ff_cold, just over the 20 mV row, which
+stays listed in signoff/pending(schematic).
 
 Simulation time of the whole converter
 --------------------------------------
