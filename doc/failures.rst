@@ -47,7 +47,7 @@ half a CMFB device at half its current. The outputs now pull the control node to
 at once, and each refresh period halves what is left. In the sign-off run, loop_settle, run
 from rest with no .ic, puts each output common mode within 3.8 mV of VCM at every amplify phase
 it watches at ss_hot and ss_cold, but 20.4 mV from it at ff_cold, just over the 20 mV row, which
-stays listed in signoff/pending(schematic).
+stays listed in signoff/pending (schematic).
 
 Simulation time of the whole converter
 --------------------------------------
