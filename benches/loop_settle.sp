@@ -4,10 +4,12 @@ loop_settle: both loops from power-up, settling, common mode, VCMI and first tra
 * The run starts from rest with the supply ramping in 100 ns, as at power-up. Reset is held for
 * reset_us, the start-up time, then the product's conversion follows: ten periods of TRACK with
 * offset storage in periods 1 to 8, FIRST in period 10 high, and the measured half period in
-* period 10 low. The second run stretches that half period by stretch to give the final values.
-.param vdd=1.2 reset_us=3 stretch=0
+* period 10 low, which is stretched by 1 us to give the final values. Every other reading falls
+* before the clock edge that the stretch removes, so up to then the run is an unstretched one.
+.param vdd=1.2 reset_us=3 stretch=1u
 .param start={reset_us*1e-6}
 .csparam start={reset_us*1e-6}
+.csparam stretch={stretch}
 vdd vddsource 0 pwl(0 0 100n {vdd})
 rdd vddsource vdd 0.5
 vcm cmsource 0 {vdd/2}
@@ -39,10 +41,9 @@ rhighn highnsource highn 100
 chighn highn 0 20p
 
 * Clock
-* In the stretched run a gate holds the clock low from period 10 low for stretch more.
+* A gate holds the clock low from period 10 low for stretch more.
 vpulse pulse 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
-vgate gate 0 pwl(0 1 {start+5.4u} 1 {start+5.401u} {stretch == 0} {start+5.5u+stretch-1n}
-+ {stretch == 0} {start+5.5u+stretch} 1)
+vgate gate 0 pwl(0 1 {start+5.4u} 1 {start+5.401u} 0 {start+5.5u+stretch-1n} 0 {start+5.5u+stretch} 1)
 bclock clocksource 0 v={v(pulse) * v(gate)}
 rclock clocksource clk 50
 
@@ -141,10 +142,13 @@ bminuscm minuscm 0 v={abs((v(moutp) + v(moutn))/2 - v(vcm))}
 bvcmidev vcmidev 0 v={abs(v(vcmi) - v(vcmiidle))}
 bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 
+* The step is held to 0.5 ns. With longer steps the solver stepped over an inverter threshold in
+* the clock generator's delay lines, and the tt run stopped with 'timestep too small' 17 ns after
+* a clock edge.
 .option method=gear klu
 .save v(signal) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
 .save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev) v(lc) v(vdd)
-.tran 5n {start+5.6u} uic
+.tran 5n {start+5.5u+stretch-2n} 0 0.5n uic
 
 .control
 run
@@ -190,12 +194,8 @@ meas tran vcmi_half find v(vcmidev) at=$&half_edge
 meas tran vcmiend_track find v(vcmienddev) at=$&track_end
 meas tran vcmiend_first find v(vcmienddev) at=$&first_edge
 
-* Final values from the stretched half period
-alterparam stretch=2u
-reset
-let stop = start + 7.498e-6
-tran 5n $&stop uic
-let long_end = start + 7.5e-6 - 10e-9
+* Final values at the end of the stretched half period
+let long_end = start + 5.5e-6 + stretch - 10e-9
 meas tran sig_long find v(signal) at=$&long_end
 meas tran ref_long find v(reference) at=$&long_end
 meas tran full_scale find v(full) at=$&long_end
@@ -204,32 +204,32 @@ meas tran cm_reference_long find v(refcm) at=$&long_end
 
 * Figures
 let lsb = 1/1024
-let settle_ns = 1e9*(tran1.read_at - tran1.phase_start)
-let sig_err_lsb = abs(tran1.sig_short - sig_long) / lsb
-let ref_err_lsb = abs(tran1.ref_short - ref_long) / lsb
+let settle_ns = 1e9*(read_at - phase_start)
+let sig_err_lsb = abs(sig_short - sig_long) / lsb
+let ref_err_lsb = abs(ref_short - ref_long) / lsb
 let sig_residue_mv = sig_long * 1000
 let ref_residue_mv = ref_long * 1000
 let cm = vector(7)
-let cm[0] = tran1.cm_first
-let cm[1] = tran1.cm_plus
-let cm[2] = tran1.cm_minus
-let cm[3] = tran1.cm_signal
-let cm[4] = tran1.cm_reference
+let cm[0] = cm_first
+let cm[1] = cm_plus
+let cm[2] = cm_minus
+let cm[3] = cm_signal
+let cm[4] = cm_reference
 let cm[5] = cm_signal_long
 let cm[6] = cm_reference_long
 let out_cm_mv = 1000 * vecmax(cm)
 let deviation = vector(5)
-let deviation[0] = tran1.vcmi_track
-let deviation[1] = tran1.vcmi_first
-let deviation[2] = tran1.vcmi_half
-let deviation[3] = tran1.vcmiend_track
-let deviation[4] = tran1.vcmiend_first
+let deviation[0] = vcmi_track
+let deviation[1] = vcmi_first
+let deviation[2] = vcmi_half
+let deviation[3] = vcmiend_track
+let deviation[4] = vcmiend_first
 let vcmi_dev_mv = 1000 * vecmax(deviation)
 let reference_gain = ref_long / (full_scale / 2)
 let gain = vector(3)
-let gain[0] = tran1.first_out / tran1.first_in
-let gain[1] = tran1.plus_out / tran1.plus_in
-let gain[2] = tran1.minus_out / (-tran1.plus_in)
+let gain[0] = first_out / first_in
+let gain[1] = plus_out / plus_in
+let gain[2] = minus_out / (-plus_in)
 let transfer = vector(4)
 let transfer[0] = abs(reference_gain - 1)
 let transfer[1] = abs(gain[0] - 1)

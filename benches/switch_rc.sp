@@ -50,7 +50,7 @@ vvcmi_a low vcmi_a 0
 vvcmi_b vcmi_b low {step}
 
 * Top plate to summing node, as xns
-xsum_n sum_a vdd sum_b 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsum_n sum_a vdd sum_b 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vsum_a low sum_a 0
 vsum_b sum_b low {step}
 

@@ -63,28 +63,31 @@ xncasb OUTP ncasc foldb VSS sg13_lv_nmos w=64u l=2u ng=4 as=21.76p ad=12.16p ps=
 xpcasa OUTN pcasc topa VDD sg13_lv_pmos w=32u l=0.5u ng=4 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 xpcasb OUTP pcasc topb VDD sg13_lv_pmos w=32u l=0.5u ng=4 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 
-* PMOS loads, 25 uA for the branch and half the storage tail
-xloada topa pbias VDD VDD sg13_lv_pmos w=80u l=0.8u ng=20 as=27.2p ad=15.2p ps=161.4u pd=80.76u
-xloadb topb pbias VDD VDD sg13_lv_pmos w=80u l=0.8u ng=20 as=27.2p ad=15.2p ps=161.4u pd=80.76u
+* PMOS loads, 30 uA for the branch and half the storage tail
+xloada topa pbias VDD VDD sg13_lv_pmos w=96u l=0.8u ng=24 as=32.64p ad=18.24p ps=193.36u pd=96.76u
+xloadb topb pbias VDD VDD sg13_lv_pmos w=96u l=0.8u ng=24 as=32.64p ad=18.24p ps=193.36u pd=96.76u
 
-* offset storage pair
+* offset storage pair, 20 uA
 * NMOS in weak inversion, because its gates sit at the output common mode (0.54 V at 1.08 V).
 * The OUTN side drain pulls on the OUTN branch, so closing AZ makes a negative loop, and the
-* offset left is divided by this pair's gain to the output.
-xauxtail auxtail IBIAS VSS VSS sg13_lv_nmos w=30u l=2u ng=4 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-xauxa topa storen auxtail VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xauxb topb storep auxtail VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* offset left is divided by this pair's gain to the output. 16u at 10 uA a side keeps it in
+* weak inversion with twice the transconductance of 8u at 5 uA, which halves that offset.
+xauxtail auxtail IBIAS VSS VSS sg13_lv_nmos w=60u l=2u ng=8 as=20.4p ad=11.4p ps=121.36u pd=60.76u
+xauxa topa storen auxtail VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xauxb topb storep auxtail VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
-* storage capacitors, 0.5 pF
-xstoren storen VSS cap_cmim w=18.26u l=18.26u
-xstorep storep VSS cap_cmim w=18.26u l=18.26u
+* storage capacitors, 1 pF
+* The storage switches' charge mismatch is divided by these, then multiplied by the pair's gain.
+xstoren storen VSS cap_cmim w=25.82u l=25.82u
+xstorep storep VSS cap_cmim w=25.82u l=25.82u
 
 * storage switches
-* Symmetric transmission gates, so their charge lands on both sides as common mode.
-xazna OUTN AZ storen VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xazpa OUTN azb storen VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xaznb OUTP AZ storep VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xazpb OUTP azb storep VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Symmetric transmission gates, so their charge lands on both sides as common mode. Their
+* mismatch does not, so they are small: 1u/2u still settles 1 pF well within the 4 us of AZ.
+xazna OUTN AZ storen VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazpa OUTN azb storen VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xaznb OUTP AZ storep VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazpb OUTP azb storep VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CMFB sense capacitors, 100 fF
 xsensea OUTN cmcontrol cap_cmim w=8.16u l=8.16u
@@ -98,25 +101,29 @@ xrefresha chargea dischargea cap_cmim w=8.16u l=8.16u
 xrefreshb chargeb dischargeb cap_cmim w=8.16u l=8.16u
 
 * refresh switches on CK1
-* 2.5u/5u gates keep 5 ns on 100 fF at mid-rail at ss_cold (switch_rc).
+* 2.5u/5u gates keep 5 ns on 100 fF at mid-rail at ss_cold (switch_rc) on the VCM and output side.
 xchargea1n chargea CK1 VCM VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargea1p chargea ck1b VCM VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xchargeb1n chargeb CK1 VCM VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargeb1p chargeb ck1b VCM VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdischargea1n dischargea CK1 cmreference VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xdischargea1p dischargea ck1b cmreference VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdischargeb1n dischargeb CK1 cmreference VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xdischargeb1p dischargeb ck1b cmreference VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The discharge plates sit at the CMFB reference, 0.30 to 0.38 V, where the PMOS half is off
+* and the NMOS channel charge is not cancelled. At 2.5u they moved the output common mode by
+* about 12 mV at ff_cold. Near minimum they still share in under a nanosecond.
+xdischargea1n dischargea CK1 cmreference VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdischargea1p dischargea ck1b cmreference VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdischargeb1n dischargeb CK1 cmreference VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdischargeb1p dischargeb ck1b cmreference VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * sharing switches on CK2
 xchargea2n chargea CK2 OUTN VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargea2p chargea ck2b OUTN VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xchargeb2n chargeb CK2 OUTP VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargeb2p chargeb ck2b OUTP VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdischargea2n dischargea CK2 cmcontrol VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xdischargea2p dischargea ck2b cmcontrol VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdischargeb2n dischargeb CK2 cmcontrol VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xdischargeb2p dischargeb ck2b cmcontrol VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* near minimum at the CMFB reference, as on CK1
+xdischargea2n dischargea CK2 cmcontrol VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdischargea2p dischargea ck2b cmcontrol VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xdischargeb2n dischargeb CK2 cmcontrol VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdischargeb2p dischargeb ck2b cmcontrol VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * local complements
 xck1bn ck1b CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -56,8 +56,10 @@ xcf t f cap_cmim w=18.26u l=18.26u
 
 * Top plate
 * Both top switches sit at VCMI, about 0.3 V, so NMOS alone has 0.8 V of overdrive. The one
-* into the summing node is in the feedback path and is 4u (about 350 ohm).
-xns t top SUM VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* into the summing node is in the feedback path. Its whole channel charge stays on the summing
+* node through a pass, and the mismatch of that charge between the sides is offset left after
+* storage, so it is 2u, 3.5 ns on the three units at ss_cold against 5 ns.
+xns t top SUM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnv t tv VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Ca bottom plate

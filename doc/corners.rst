@@ -104,10 +104,42 @@ with corners/crossings.toml (`signoff sim corners/crossings.toml BENCH --corner 
      - not finished
      - met where run; at ff_wcs the run did not finish within 30 minutes on a fully loaded machine
 
-At ff_hot_low the op-amp's gain at the swing edge falls to 37.9 dB, and FIRST, which is not
-recirculated, takes 0.82 LSB of INL from it. The comparator's offset sigma over ten samples is
-5.05 mV there, against 2.76 mV over fifty at tt. Neither is mended yet, and both are listed in
-signoff/pending. The ladder's only other bench is adc_dc, which was not run at the crossings.
+The table above comes from the schematic of commit ab78b61. At ff_hot_low the op-amp's gain at the
+swing edge falls to 37.9 dB, and FIRST, which is not recirculated, takes 0.82 LSB of INL from it.
+The comparator's offset sigma over ten samples was 5.05 mV there. The ladder's only other bench is
+adc_dc, which was not run at the crossings.
+
+After the CMFB and storage-path changes, ff_hot_low was run again with ota and sccore extracted
+(`signoff sim corners/crossings.toml gain_curve ota_stb --corner ff_hot_low`, and comp_offset
+with `--samples 50`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ff_hot_low
+     - Result
+   * - ota_stb
+     - pm_deg, cm_pm_deg
+     - 86.7, 77.9
+     - met (55 deg)
+   * - gain_curve
+     - carry_step_lsb
+     - 0.177
+     - met (0.2 LSB)
+   * - gain_curve
+     - first_inl_lsb
+     - 0.90
+     - missed (0.5 LSB), listed
+   * - comp_offset, 50 samples
+     - offset_mv sigma
+     - 3.27
+     - met (5 mV)
+
+The comparator meets its row there over fifty samples. FIRST's INL is still missed, because
+the op-amp's gain at the swing edge is lowest when fast transistors run hot at the low supply,
+and it stays listed in signoff/pending.
 
 Mismatch
 --------

@@ -46,8 +46,20 @@ capacitors equal the sense capacitors (100 fF), and the refresh voltage comes fr
 half a CMFB device at half its current. The outputs now pull the control node to its working level
 at once, and each refresh period halves what is left. In the sign-off run, loop_settle, run
 from rest with no .ic, puts each output common mode within 3.8 mV of VCM at every amplify phase
-it watches at ss_hot and ss_cold, but 20.4 mV from it at ff_cold, just over the 20 mV row, which
-stays listed in signoff/pending (schematic).
+it watches at ss_hot and ss_cold, but 20.4 mV from it at ff_cold, which the next entry mends.
+
+Common mode 20 mV high at ff_cold
+---------------------------------
+After the CMFB above, loop_settle read 20.4 mV of output common mode at ff_cold against the 20 mV
+row (schematic). A copy of the offset-storage network with chosen CMFB switches made ideal split
+it up. With all sixteen ideal the common mode was 4.8 mV, the CMFB's static error, and with only
+the CK2 switches ideal 3.8 mV, so about 13 mV came from the sharing switches. Those on the
+discharge side sit at the CMFB reference, 0.30 to 0.38 V, where the PMOS half of each gate is
+off and the NMOS channel charge, 2.5u wide, is not cancelled. It lands on the control node and
+the refresh plates every period. The discharge-side switches are now 0.3u/0.6u, which still share
+100 fF in under a nanosecond, and the VCM and output side keeps 2.5u/5u for its 5 ns switch RC.
+loop_settle then reads 2.4, 4.8, 2.2 and 3.4 mV at tt, ss_hot, ss_cold and ff_cold (schematic, with
+the storage path of the offset attempt A2 below).
 
 Simulation time of the whole converter
 --------------------------------------
@@ -132,17 +144,53 @@ top plates of the two sets and sides couple unequally (an_top to bn_top 36 fF, a
 4 fF), and the CMFB's refresh plates and storage nodes pick up clock and AZ lines on one side only
 (ck2b to dischargea 12.4 fF, OUTP to storep 12.2 fF against 1.3 fF on the n side). A mirrored
 redraw with shielded high-impedance nets brought every p and n pair within 0.7 fF and the worst
-drive-to-sensitive coupling to 1.6 fF, but it tripled the CMFB control node's capacitance to VSS
-(197 fF against 200 fF of sense capacitors), still left the common mode 30 mV off at tt, and its
-loop_settle runs stopped with 'timestep too small', so it is not taken in. The whole converter is
-therefore signed off on the schematic, and the drawn loop's misses stand in signoff/pending.
+drive-to-sensitive coupling to 1.6 fF, but still left the common mode 30 mV off at tt.
 
-Solver stops just after the measured half period
+That rest came from the CMFB, found by putting the redraw's devices without their wiring, and then
+its full extraction, into a short copy of the loop bench at tt. The redraw had split the CMFB
+sinks into 2.5 um fingers against the schematic's 5 um, and narrow-width effects gave them 10%
+less current at the same gate voltage, so the control node settled 11.6 mV above the reference
+diode instead of 0.2 mV. The 53 fF of wiring on each refresh plate then multiplied that error at
+the outputs by about 1 + 53/100. The sinks and the storage pair are now drawn with the
+schematic's finger widths, and the control node, the refresh plates and their feeds cross the
+rows through via stacks of their own, so their wiring fell to 41, 18 and 16 fF. The drawn
+ota and sccore are now what every bench of signoff/adc.toml simulates, extracted.
+
+Solver stops at the clock generator's delay taps
 ------------------------------------------------
-loop_settle's first run goes on 100 ns past the edge that ends its measured half. In the sign-off
-run of the schematic at tt it stopped there with 'timestep too small', 17 ns after that edge and
-after every figure had been read, and ngspice's error voids the run. A variant that ends 0.2 ns
-before the edge and times its reading from the phase itself ran at tt, ss_hot and ss_cold, but
-stopped the same way at ff_cold, 13 ns into the measured half. A shunt of 1 Tohm on every node
-(rshunt) had already cured the same stop in other runs of the loops. The cause is not found yet,
-and the rows of loop_settle stand in signoff/pending for tt.
+loop_settle's tt run stopped with 'timestep too small' 17 ns after the edge that ends its measured
+half, and a variant of the bench stopped the same way at ff_cold 13 ns into that half. The stop is
+repeatable, and a run that saved every node just before it showed the step grown to 2.5 ns
+while the clock generator's delay nodes (rppd into cap_cmim) ramped through mid-rail into their
+minimum inverters. Newton then failed at every step down to 6e-21 s. adc_dc stops in the same
+place when ngspice's time-step tolerance is loosened. The loop bench now holds its step to 0.5
+ns, with which the same tt run and the ff_cold run both go through. To pay for the shorter steps
+it runs once: the measured half period is stretched by 1 us in the same run, and every reading
+except the final values falls before the edge that the stretch removes.
+
+Offset left after storage above 35 uV
+-------------------------------------
+offset_storage read 3 sigma of 111 uV at tt and 72 uV at ss_cold over 20 samples against the
+35 uV row (schematic). Runs that kept mismatch on one group of devices at a time (8 seeds, tt)
+split it into the top-plate switch into the summing node, xns, 24 uV sigma, whose whole channel
+charge stays on that node through a recirculation pass, the top-plate switch to VCMI 6 uV and the
+summing-node reset 8 uV, each half a channel, and the op-amp's own part 13 uV. Three attempts
+followed, each run at tt and ss_cold over 20 samples (schematic).
+
+1. xns from 4u to 2u, 3.5 ns on its three units at ss_cold against the 5 ns switch RC. xnv and the
+   reset switches can't shrink, since at 1u and 0.5u they give 8.2 and 6.5 ns there. 65.4 uV at tt
+   and 54.1 uV at ss_cold. Kept.
+2. The op-amp's own part is the output offset during storage divided by its gain, plus the
+   storage switches' charge mismatch times the auxiliary pair's gain. The auxiliary pair is
+   doubled at the same current density (20 uA, 16u), the storage capacitors go to 1 pF and the
+   storage switches to 1u/2u. At ss_cold the op-amp's part falls from 11.1 to 6.7 uV sigma, and at
+   tt it stays at 11.7 uV for a cause not found. 67.2 uV at tt and 45.8 uV at ss_cold. Kept, the
+   best of the three that breaks no other row.
+3. On top of the second, xns at 1.6u (4.6 ns at ss_cold), 62.4 uV at tt and 42.7 uV at ss_cold.
+   The loop bench then stopped with 'timestep too small' at ff_cold as the amplify phase began,
+   and the switch RC margin is 0.4 ns, so it is not kept.
+
+The row stays listed with its best figure. What would reach it is a phase order in which xns
+closes while the summing-node reset still holds the node, and the reset opens last, so that only
+half of one reset switch's charge is kept. That needs an early top phase for each set, new nets
+into sccore and a clock generator tap, and is not built.

@@ -2,11 +2,18 @@
 
 Devices stand in rows, and every terminal leaves its row on a vertical stub, Metal2 upwards and
 Metal4 downwards, to a Metal3 track of its own net in the channel between two rows. A net that
-reaches more than one channel also gets a Metal2 trunk in the nearer margin. Sizes come from the
-netlists in circuits/, so a resized device only needs a rerun.
+reaches more than one channel also gets a Metal2 trunk in a margin, unless it is local: then it
+crosses each row between its channels through a feed, a via stack of its own in that row, and its
+tracks span only its pins. Sizes come from the netlists in circuits/, so a resized device only
+needs a rerun.
+
+Each cell is a mirror image about its vertical axis, every p net's wiring the image of its n
+twin's, so both sides see the same capacitance to ground and to each other net. High-impedance
+nets run between VSS shields, and switch drives keep to tracks and trunks of their own.
 
 Run from the project's root:  $PYTHON_EXE layout/signal_loop.py  (or klayout -zz -r).
 """
+import math
 import os
 import re
 import sys
@@ -91,39 +98,46 @@ class Sheet:
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.mirror = None       # the baseline of a row drawn upside down
+        self.frame = db.DTrans()   # unit coordinates to cell coordinates
+        self.flipped = False       # a row drawn upside down
 
-    def y(self, value):
-        return value if self.mirror is None else 2 * self.mirror - value
+    def place(self, base=None, mirrored=False):
+        """Frame of the units that follow: upside down about `base`, and mirrored about x = 0."""
+        self.flipped = base is not None
+        frame = db.DTrans(0, True, 0, 2 * base) if self.flipped else db.DTrans()
+        self.frame = db.DTrans(2, True, 0, 0) * frame if mirrored else frame
 
     def level(self, way):
-        """The metal of a stub that leaves a unit upwards or downwards, after any mirror."""
-        return {"up": 2, "down": 4}[way if self.mirror is None else {"up": "down", "down": "up"}[way]]
+        """The metal of a stub that leaves a unit upwards or downwards, after any flip."""
+        return {"up": 2, "down": 4}[way if not self.flipped else {"up": "down", "down": "up"}[way]]
 
     def index(self, layer):
         return self.layout.layer(*LAYER[layer])
 
     def box(self, layer, x0, y0, x1, y1):
         grid = lambda v: int(round(v * 200)) * 5  # noqa: E731
-        self.top.shapes(self.index(layer)).insert(
-            db.Box(grid(min(x0, x1)), grid(min(self.y(y0), self.y(y1))),
-                   grid(max(x0, x1)), grid(max(self.y(y0), self.y(y1)))))
+        b = db.DBox(x0, y0, x1, y1).transformed(self.frame)
+        self.top.shapes(self.index(layer)).insert(db.Box(grid(b.left), grid(b.bottom), grid(b.right), grid(b.top)))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def pcell(self, name, params, x, y, rotate=0):
         cell = self.layout.create_cell(name, "SG13_dev", params)
-        trans = db.Trans(rotate, self.mirror is not None, int(round(x * 1000)), int(round(self.y(y) * 1000)))
+        place = self.frame * db.DTrans(rotate, False, x, y)
+        trans = db.Trans(place.rot, place.is_mirror(), int(round(place.disp.x * 1000)),
+                         int(round(place.disp.y * 1000)))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return cell, trans
 
     def shapes(self, cell, trans, layer):
-        found = []
+        """Boxes of one layer of a placed cell, in the coordinates of the unit that placed it."""
+        found, back = [], self.frame.inverted()
         it = cell.begin_shapes_rec(self.index(layer))
         while not it.at_end():
             b = it.shape().bbox().transformed(it.trans()).transformed(trans)
-            found.append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+            d = db.DBox(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000).transformed(back)
+            found.append((round(d.left, 4), round(d.bottom, 4), round(d.right, 4), round(d.top, 4)))
             it.next()
         return sorted(set(found))
 
@@ -198,6 +212,16 @@ def tap_unit(kind, net):
     return Unit(1.6, -0.3, 1.3, draw, [(0.8, 0.5, net, "down")])
 
 
+def feed_unit(net):
+    """A local net through its row: Metal2 leaves upwards and Metal4 downwards from one via stack.
+
+    The unit is wider than its stack, so its stubs keep 2 um from the wiring of the units beside it.
+    """
+    def draw(sheet, x, y):
+        sheet.stack(x + 1.4, y + 0.5, 2, 4)
+    return Unit(2.8, -0.3, 1.3, draw, [(1.4, 0.5, net, "up"), (1.4, 0.5, net, "down")])
+
+
 def cap_unit(size, top, bottom):
     """cap_cmim with a TopMetal1 tab taken down to Metal2 above, and a Metal5 tab taken to Metal4 below."""
     centre = 0.6 + size / 2
@@ -230,35 +254,55 @@ def resistor_unit(width, length, first, second):
 
 # Devices to units
 class Plan:
-    def __init__(self, cell):
+    def __init__(self, cell, pairs, guarded, quiet, local=()):
+        """pairs: the p and n nets drawn as mirror images; guarded: high-impedance nets, shielded on
+        both sides; quiet: nets that carry no switching edges (the rest are switch drives and logic);
+        local: nets that take no trunk and cross rows through feeds only."""
         self.cell = cell
         subckts = read_netlist(os.path.join(ROOT, "circuits", cell + ".sp"))
         self.ports = subckts[cell][0]
         self.devices = flatten(subckts, cell)
         self.used = set()
+        self.twin = {}
+        for p, n in pairs:
+            self.twin[p], self.twin[n] = n, p
+        self.guarded = set(guarded)
+        self.quiet = quiet
+        self.local = set(local)
 
-    def mos(self, name, parts=1, swap=False):
+    def mirror(self, net):
+        return self.twin.get(net, net)
+
+    def kind(self, net):
+        if net in self.guarded or self.mirror(net) in self.guarded:
+            return "guarded"
+        return "clean" if self.quiet(net) else "dirty"
+
+    def mos(self, name, parts=1, fingers=None, swap=False):
         """A device split into `parts` equal units, fingers no wider than MAX_FINGER.
 
-        swap puts the netlist's source on the drain strips, which LVS allows for a MOS.
+        fingers sets the drawn finger count, which LVS does not compare. swap puts the netlist's
+        source on the drain strips, which LVS allows for a MOS.
         """
         model, (d, g, s, b), p = self.devices[name]
         if swap:
             d, s = s, d
         self.used.add(name)
         kind = "nmos" if "nmos" in model else "pmos"
-        w, length, fingers = microns(p["w"]), microns(p["l"]), int(p.get("ng", "1"))
+        w, length = microns(p["w"]), microns(p["l"])
+        fingers = fingers or int(p.get("ng", "1"))
         while w / fingers > MAX_FINGER:
             fingers *= 2
         if fingers % parts:
             raise ValueError("%s: %d fingers in %d parts" % (name, fingers, parts))
         return [mos_unit(kind, w / fingers, length, fingers // parts, d, g, s) for _ in range(parts)]
 
-    def dummy(self, like, net, fingers=1):
+    def dummy(self, like, net, fingers=1, drawn=None):
         """A shorted unit with the finger of `like`, which LVS drops."""
         model, _, p = self.devices[like]
         kind = "nmos" if "nmos" in model else "pmos"
-        w, length, count = microns(p["w"]), microns(p["l"]), int(p.get("ng", "1"))
+        w, length = microns(p["w"]), microns(p["l"])
+        count = drawn or int(p.get("ng", "1"))
         while w / count > MAX_FINGER:
             count *= 2
         return mos_unit(kind, w / count, length, fingers, net, net, net)
@@ -279,64 +323,114 @@ class Plan:
             raise SystemExit("%s: devices with no place: %s" % (self.cell, ", ".join(missing)))
 
 
-def interleave(groups):
-    """Units of several devices in a mirrored order, so each device's centroid is the row's middle."""
-    halves = [list(range(len(g) // 2)) for g in groups]
-    left = []
-    while any(halves):
-        for k, h in enumerate(halves):
-            if h:
-                left.append(k)
-                h.pop()
-    middle = [k for k, g in enumerate(groups) if len(g) % 2]
-    order = left + middle + left[::-1]
-    taken = [0] * len(groups)
-    units = []
-    for k in order:
-        units.append(groups[k][taken[k]])
-        taken[k] += 1
-    return units
+# Mirrored rows
+# A row is drawn about x = 0: its left half, a middle of devices on shared nets only, and its
+# right half, which holds the twin of each left unit in mirror image.
+def same(units):
+    """A block of one device's units, half on each side."""
+    if len(units) % 2:
+        raise ValueError("an odd count of units cannot be split about the axis")
+    return units[: len(units) // 2], units[len(units) // 2:]
 
 
-# Rows and channels
-def outline(unit, flipped):
+def cross(a, b):
+    """A block of a p and an n device, a b b a on the left and b a a b on the right.
+
+    Each device then has its centroid on the axis once there are four units of each.
+    """
+    a, b = list(a), list(b)
+    pattern = [k % 4 in (0, 3) for k in range(len(a))]
+    left = [a.pop(0) if first else b.pop(0) for first in pattern]
+    right = [b.pop(0) if first else a.pop(0) for first in reversed(pattern)]
+    return left, right
+
+
+def row(blocks, kind, flip=False, middle=()):
+    """blocks from the edge inwards, each (left units, right units) as drawn left to right."""
+    left = [u for l, _ in blocks for u in l]
+    right = [u for _, r in reversed(blocks) for u in r]
+    return left, list(middle), right, kind, flip
+
+
+def check_twins(plan, left, middle, right):
+    if len(left) != len(right):
+        raise SystemExit("%s: a row has %d units left and %d right" % (plan.cell, len(left), len(right)))
+    for j, u in enumerate(right):
+        v = left[-1 - j]
+        mirrored = sorted((round(px, 3), round(py, 3), plan.mirror(net), way) for px, py, net, way in v.pins)
+        own = sorted((round(px, 3), round(py, 3), net, way) for px, py, net, way in u.pins)
+        if abs(u.width - v.width) > 1e-6 or mirrored != own:
+            raise SystemExit("%s: right unit %d is no mirror of its left twin: %s / %s"
+                             % (plan.cell, j, own, mirrored))
+    for u in middle:
+        for _, _, net, _ in u.pins:
+            if plan.mirror(net) != net:
+                raise SystemExit("%s: %s is a p or n net in the middle of a row" % (plan.cell, net))
+
+
+def place(left, middle, right, kind):
+    """Units of one row as (x, unit, mirrored), with well ties no more than TAP_EVERY apart."""
+    tapped = kind != "c"
+    tie = lambda: tap_unit("ptap1", "VSS") if kind == "n" else tap_unit("ntap1", kind[2:])  # noqa: E731
+    line, since = [], TAP_EVERY
+    for unit in middle:
+        if tapped and since + unit.width > TAP_EVERY:
+            line.append(tie())
+            since = 0.0
+        line.append(unit)
+        since += unit.width + GAP
+    if tapped:
+        line.append(tie())
+        since = 0.0
+    width = sum(u.width for u in line) + GAP * (len(line) - 1) if line else -GAP
+    placed, x = [], -width / 2
+    for unit in line:
+        placed.append((x, unit, False))
+        x += unit.width + GAP
+    edge, halves = -width / 2, []
+    for j, unit in enumerate(reversed(left)):
+        pair = right[j]
+        if tapped and since + unit.width > TAP_EVERY:
+            edge -= GAP + 1.6
+            halves.append((edge, tie(), tie()))
+            since = 0.0
+        edge -= GAP + unit.width
+        halves.append((edge, unit, pair))
+        since += unit.width + GAP
+    if tapped and left:
+        edge -= GAP + 1.6
+        halves.append((edge, tie(), tie()))
+    for x, unit, pair in halves:
+        placed.append((x, unit, False))
+        placed.append((-x - pair.width, pair, True))
+    return sorted(placed, key=lambda p: p[0])
+
+
+def outline(unit, flipped, mirrored):
     """Pins, bottom and top of a unit as its row sees them."""
-    if not flipped:
-        return unit.pins, unit.bottom, unit.top
     turn = {"up": "down", "down": "up"}
-    return [(px, -py, net, turn[way]) for px, py, net, way in unit.pins], -unit.top, -unit.bottom
+    pins = [(unit.width - px if mirrored else px, -py if flipped else py, net, turn[way] if flipped else way)
+            for px, py, net, way in unit.pins]
+    return pins, (-unit.top if flipped else unit.bottom), (-unit.bottom if flipped else unit.top)
 
 
 def build(plan, rows, path):
-    """rows: bottom to top, each (units, kind[, 'flip']) where kind is 'n', 'p:<well net>' or 'c'.
+    """rows: bottom to top, each (left, middle, right, kind, flip) where kind is 'n', 'p:<well net>' or 'c'.
 
     A flipped row is drawn upside down, so that its drains and gates meet the row below in one
-    channel.
+    channel. Every wire of a p net has its n twin in mirror image about x = 0.
     """
     sheet = Sheet(plan.cell)
-    placed, flips = [], []
-    for units, kind, *flip in rows:
-        x, since_tap = 0.0, TAP_EVERY
-        line = []
-        for unit in units:
-            if kind != "c" and since_tap + unit.width > TAP_EVERY:
-                tap = tap_unit("ptap1", "VSS") if kind == "n" else tap_unit("ntap1", kind[2:])
-                line.append((x, tap))
-                x += tap.width + GAP
-                since_tap = 0.0
-            line.append((x, unit))
-            x += unit.width + GAP
-            since_tap += unit.width + GAP
-        if kind != "c":
-            tap = tap_unit("ptap1", "VSS") if kind == "n" else tap_unit("ntap1", kind[2:])
-            line.append((x, tap))
-        placed.append(line)
-        flips.append(bool(flip))
-    kinds = [row[1] for row in rows]
-    shapes = [[(x, *outline(u, f)) for x, u in line] for line, f in zip(placed, flips)]
+    placed, flips, kinds = [], [], []
+    for left, middle, right, kind, flip in rows:
+        check_twins(plan, left, middle, right)
+        placed.append(place(left, middle, right, kind))
+        flips.append(flip)
+        kinds.append(kind)
+    shapes = [[(x, *outline(u, f, m)) for x, u, m in line] for line, f in zip(placed, flips)]
     bottoms = [min(o[2] for o in line) for line in shapes]
     tops = [max(o[3] for o in line) for line in shapes]
-    right = max(x + u.width for line in placed for x, u in line)
+    right = max(max(abs(x), abs(x + u.width)) for line in placed for x, u, _ in line)
 
     # pins into channels: channel r lies below row r, channel len(rows) above the last
     channels = [dict() for _ in range(len(rows) + 1)]
@@ -345,41 +439,119 @@ def build(plan, rows, path):
             for px, py, net, way in pins:
                 channels[r + 1 if way == "up" else r].setdefault(net, []).append(x + px)
 
-    # trunks for nets in more than one channel, and for ports, in the nearer margin
+    # trunks, for nets in more than one channel and for ports
+    # Shared nets get one in each margin. The left margin holds, from the core outwards, the
+    # guarded nets between VSS shields, the quiet nets, a VSS shield and the switch drives.
     reach = {}
     for c, nets in enumerate(channels):
         for net, xs in nets.items():
             reach.setdefault(net, []).append((min(xs), max(xs)))
-    trunks = sorted(n for n in reach if len(reach[n]) > 1 or n in plan.ports)
-    side = {n: "left" if sum(lo for lo, _ in reach[n]) < sum(right - hi for _, hi in reach[n])
-            else "right" for n in trunks}
+    needed = {n for n in reach if (len(reach[n]) > 1 and n not in plan.local) or n in plan.ports} | {"VSS"}
+    joined = {}
+    for r, line in enumerate(shapes):
+        for _, pins, _, _ in line:
+            ways = {(net, way) for _, _, net, way in pins}
+            for net in plan.local:
+                if (net, "up") in ways and (net, "down") in ways:
+                    joined.setdefault(net, set()).add(r)
+    for net in plan.local:
+        used = [c for c, nets in enumerate(channels) if net in nets]
+        gaps = [c for c in range(min(used), max(used)) if c not in joined.get(net, set())]
+        if net in plan.ports or gaps:
+            raise SystemExit("%s: local net %s has no feed across rows %s" % (plan.cell, net, gaps))
+    centre = lambda n: sum(a + b for a, b in reach.get(n, [(0, 0)])) / len(reach.get(n, [1]))  # noqa: E731
+    margin = set()
+    for n in needed:
+        twin = plan.mirror(n)
+        if twin == n:
+            margin.add(n)
+        elif twin not in margin and n not in margin:
+            margin.add(n if centre(n) <= centre(twin) else twin)
+    order = lambda names: sorted(  # noqa: E731
+        names, key=lambda n: (centre(n) if plan.mirror(n) == n else -abs(centre(n)), n))
+    guarded = order(n for n in margin if plan.kind(n) == "guarded")
+    clean = order(n for n in margin if plan.kind(n) == "clean" and n != "VSS")
+    dirty = order(n for n in margin if plan.kind(n) == "dirty")
+    slots = []
+    for n in guarded:
+        slots += ["VSS", n]
+    slots += ["VSS"] + clean + (["VSS"] if dirty else []) + dirty
     trunk_x = {}
-    for where, sign, edge in (("left", -1, 0.0), ("right", 1, right)):
-        names = [n for n in trunks if side[n] == where]
-        for i, n in enumerate(sorted(names, key=lambda n: -sum(a + b for a, b in reach[n]) * sign)):
-            trunk_x[n] = edge + sign * (1.5 + i * PITCH)
+    for i, n in enumerate(slots):
+        x = right + 1.5 + i * PITCH
+        trunk_x.setdefault(n, []).append(-x)
+        if plan.mirror(n) == n:
+            trunk_x[n].append(x)
+        else:
+            trunk_x.setdefault(plan.mirror(n), []).append(x)
+    shield = (min(trunk_x["VSS"]), max(trunk_x["VSS"]))
 
-    # tracks by the left-edge rule
+    # tracks: a shared net's span is made symmetric, and a p net and its twin share a track when
+    # they stay on their own sides; otherwise each takes a track of its own between shields
     tracks = []
     for c, nets in enumerate(channels):
-        spans = []
+        span = {}
         for net, xs in nets.items():
-            lo, hi = min(xs), max(xs)
-            if net in trunk_x:
-                lo, hi = min(lo, trunk_x[net]), max(hi, trunk_x[net])
-            spans.append((lo, hi, net))
-        spans.sort()
-        ends, given = [], {}
-        for lo, hi, net in spans:
-            for t, end in enumerate(ends):
-                if end + 1.2 < lo:
-                    ends[t] = hi
-                    given[net] = (t, lo, hi)
-                    break
+            ends = xs + trunk_x.get(net, [])
+            span[net] = (min(ends), max(ends))
+        groups, seen = [], set()
+        for net in sorted(span):
+            if net in seen:
+                continue
+            twin = plan.mirror(net)
+            seen |= {net, twin}
+            if twin == net:
+                lo, hi = span[net]
+                reach_x = max(-lo, hi)
+                groups.append((plan.kind(net), [(-reach_x, reach_x, net)], False))
+                continue
+            lo, hi = span.get(net, (1e9, -1e9))
+            tlo, thi = span.get(twin, (1e9, -1e9))
+            lo, hi = min(lo, -thi), max(hi, -tlo)
+            apart = hi + 1.2 < -hi or -lo + 1.2 < lo
+            groups.append((plan.kind(net), [(lo, hi, net), (-hi, -lo, twin)], not apart))
+        groups.sort(key=lambda g: (g[1][0][0], g[1][0][2]))
+        dirty = [g for g in groups if g[0] == "dirty"]
+        clean = [g for g in groups if g[0] == "clean" and not g[2]]
+        crossing = [g for g in groups if g[0] == "clean" and g[2]]
+        guard = [g for g in groups if g[0] == "guarded"]
+        lanes = []
+
+        def pack(group_list):
+            first = len(lanes)
+            for _, spans, _ in group_list:
+                for lane in lanes[first:]:
+                    if all(b[1] + 1.2 < lo or hi + 1.2 < b[0] for lo, hi, _ in spans for b in lane):
+                        lane.extend(spans)
+                        break
+                else:
+                    lanes.append(list(spans))
+
+        def screen():
+            if not lanes or lanes[-1] != [shield + ("VSS",)]:
+                lanes.append([shield + ("VSS",)])
+
+        pack(dirty)
+        pack(clean)
+        for _, spans, _ in crossing:
+            screen()
+            lanes.append([spans[0]])
+            lanes.append([spans[1]])
+        for _, spans, split in guard:
+            screen()
+            if split:
+                lanes.append([spans[0]])
+                screen()
+                lanes.append([spans[1]])
             else:
-                ends.append(hi)
-                given[net] = (len(ends) - 1, lo, hi)
-        tracks.append((len(ends), given))
+                lanes.append(list(spans))
+        if crossing or guard:
+            screen()
+        given = {}
+        for t, lane in enumerate(lanes):
+            for lo, hi, net in lane:
+                given.setdefault(net, t)
+        tracks.append((len(lanes), lanes, given))
 
     # heights; wells get room on both sides
     base, track_y, y = [], [], 0.0
@@ -388,25 +560,26 @@ def build(plan, rows, path):
         track_y.append(y + 1.2 + (0.8 if well else 0.0))
         y += max(tracks[r][0], 1) * PITCH + 2.2 + (1.6 if well else 0.0)
         if r < len(rows):
-            base.append(y - bottoms[r])
+            # on the 10 nm grid, so that devices of any finger width land on the drawing grid
+            base.append(math.ceil(round((y - bottoms[r]) * 100, 6)) / 100)
             y = base[r] + tops[r]
 
     # devices and wells
     for r, line in enumerate(placed):
-        sheet.mirror = base[r] if flips[r] else None
-        for x, unit in line:
-            unit.draw(sheet, x, base[r])
-        sheet.mirror = None
+        for x, unit, mirrored in line:
+            sheet.place(base[r] if flips[r] else None, mirrored)
+            unit.draw(sheet, -x - unit.width if mirrored else x, base[r])
+        sheet.place()
         if kinds[r].startswith("p"):
-            end = max(x + u.width for x, u in line)
-            sheet.box("nwell", -0.5, base[r] + bottoms[r] - 0.1, end + 0.5, base[r] + tops[r] + 0.1)
+            end = max(max(abs(x), abs(x + u.width)) for x, u, _ in line)
+            sheet.box("nwell", -end - 0.5, base[r] + bottoms[r] - 0.1, end + 0.5, base[r] + tops[r] + 0.1)
 
     # stubs
     for r, line in enumerate(shapes):
         for x, pins, _, _ in line:
             for px, py, net, way in pins:
                 c = r + 1 if way == "up" else r
-                ty = track_y[c] + tracks[c][1][net][0] * PITCH
+                ty = track_y[c] + tracks[c][2][net] * PITCH
                 if way == "up":
                     sheet.box("m2", x + px - WIRE / 2, base[r] + py, x + px + WIRE / 2, ty + WIRE / 2)
                     sheet.square("v2", x + px, ty, 0.19)
@@ -416,105 +589,143 @@ def build(plan, rows, path):
 
     # tracks and trunks
     ends = {}
-    for c, (count, given) in enumerate(tracks):
-        for net, (t, lo, hi) in given.items():
+    for c, (count, lanes, _) in enumerate(tracks):
+        for t, lane in enumerate(lanes):
             ty = track_y[c] + t * PITCH
-            sheet.box("m3", lo - WIRE / 2, ty - WIRE / 2, hi + WIRE / 2, ty + WIRE / 2)
-            if net in trunk_x:
-                sheet.square("v2", trunk_x[net], ty, 0.19)
-                ends.setdefault(net, []).append(ty)
-    for net, ys in ends.items():
-        x = trunk_x[net]
+            for lo, hi, net in lane:
+                # a track between two stubs at one x still needs the Metal3 minimum area
+                end = max(WIRE / 2, 0.35 - (hi - lo) / 2)
+                sheet.box("m3", lo - end, ty - WIRE / 2, hi + end, ty + WIRE / 2)
+                for x in trunk_x.get(net, []):
+                    if lo - 1e-6 <= x <= hi + 1e-6:
+                        sheet.square("v2", x, ty, 0.19)
+                        ends.setdefault((net, x), []).append(ty)
+    for (net, x), ys in ends.items():
         sheet.box("m2", x - WIRE / 2, min(ys) - 0.25, x + WIRE / 2, max(ys) + 0.25)
-        if net in plan.ports:
-            sheet.text("m2text", x, min(ys), net)
     for net in plan.ports:
-        if net not in ends:
+        xs = sorted(x for n, x in ends if n == net)
+        if not xs:
             raise SystemExit("%s: port %s reaches no device" % (plan.cell, net))
+        sheet.text("m2text", xs[0], min(ends[(net, xs[0])]), net)
     plan.check()
     sheet.layout.write(path)
     box = sheet.top.bbox()
-    print("%s: %.1f x %.1f um, %d trunks" % (plan.cell, box.width() / 1000, box.height() / 1000, len(trunks)))
+    print("%s: %.1f x %.1f um, %d trunks" % (plan.cell, box.width() / 1000, box.height() / 1000, len(ends)))
 
 
 # Floor plans
 def ota():
-    plan = Plan("ota")
+    pairs = [("OUTN", "OUTP"), ("INP", "INN"), ("storen", "storep"), ("folda", "foldb"), ("topa", "topb"),
+             ("chargea", "chargeb"), ("dischargea", "dischargeb")]
+    guarded = ["INP", "INN", "storen", "storep", "cmcontrol", "chargea", "chargeb", "dischargea", "dischargeb"]
+    # The CMFB's switched nets stay beside their switches, so the refresh plates and the control
+    # node carry little wiring against the 100 fF capacitors.
+    local = ["cmcontrol", "chargea", "chargeb", "dischargea", "dischargeb"]
+    plan = Plan("ota", pairs, guarded, lambda n: n not in ("AZ", "azb", "CK1", "CK2", "ck1b", "ck2b"), local)
     mos, dummy = plan.mos, plan.dummy
-    # devices not named below (switches, inverters, any added later) fill the outer rows
-    rest = lambda kind: [u for n in sorted(plan.devices)  # noqa: E731
-                         if n not in plan.used and kind in plan.devices[n][0] for u in mos(n)]
-    pairs = lambda name: mos(name, max(1, int(plan.devices[name][2].get("ng", "1")) // 2))  # noqa: E731
-    caps = [plan.cap(n) for n in ("xstoren", "xsensea", "xrefresha", "xrefreshb", "xsenseb", "xstorep")]
-    caps += [plan.cap(n) for n in sorted(plan.devices)
-             if n not in plan.used and plan.devices[n][0] == "cap_cmim"]
+    twin = lambda n: re.sub(r"a(\d?[np]?)$", r"b\1", n)  # noqa: E731
+    twins = lambda *names: [(mos(n), mos(twin(n))) for n in names]  # noqa: E731
+    half = lambda name, parts, fingers=None: same(mos(name, parts, fingers))  # noqa: E731
+    pair = lambda a, b, parts, fingers=None: cross(mos(a, parts, fingers), mos(b, parts, fingers))  # noqa: E731
+    both = lambda unit: ([unit()], [unit()])  # noqa: E731
+    feeds = lambda net: ([feed_unit(net)], [feed_unit(plan.mirror(net))])  # noqa: E731
+    caps = [([plan.cap(a)], [plan.cap(b)]) for a, b in
+            (("xstoren", "xstorep"), ("xsensea", "xsenseb"), ("xrefresha", "xrefreshb"))] + [feeds("dischargea")]
+    # CMFB switches, NMOS under PMOS, the refresh plates and the control node fed through
+    switches = (twins("xchargea1n", "xchargea2n", "xdischargea1n", "xdischargea2n")
+                + [feeds("chargea"), feeds("dischargea")])
+    pswitches = twins("xchargea1p", "xchargea2p", "xdischargea1p", "xdischargea2p")
+    # storage pair and CMFB sinks, each interdigitated between dummies, the sinks next to the axis
+    # Fingers keep the schematic's width: narrower ones change the sinks' threshold against the
+    # CMFB reference diode and move the output common mode.
+    cmfb = [both(lambda: dummy("xauxa", "VSS", 1)), pair("xauxa", "xauxb", 2),
+            both(lambda: dummy("xcmsinka", "VSS", 1)), pair("xcmsinka", "xcmsinkb", 2)]
+    # clock complements and bias helpers in a row of their own, clear of the control node's feeds
+    inverters = ([plan.resistor("xnshift")] + mos("xstart") + mos("xcmreplica") + mos("xck1bn")
+                 + mos("xck2bn") + mos("xazbn") + [plan.resistor("xpshift")])
+    # NMOS mirror on IBIAS, the folding sinks in two a b b a groups
+    sinka, sinkb = mos("xsinka", 8), mos("xsinkb", 8)
+    mirror = [both(lambda: dummy("xsinka", "VSS", 2)), cross(sinka[:4], sinkb[:4]),
+              half("xbias", 2), half("xpsink", 2), cross(sinka[4:], sinkb[4:]),
+              half("xpsource", 2), half("xauxtail", 2)]
+    # cascodes with the storage switches outside them
+    cascodes = twins("xazna") + [half("xbiascas", 2), half("xpsinkcas", 2), pair("xncasa", "xncasb", 4),
+                                 half("xpsourcecas", 2), half("xndiode", 2)]
+    pcascodes = twins("xazpa") + [half("xpdiodecas", 2), pair("xpcasa", "xpcasb", 4), half("xpcdiode", 2)]
+    # PMOS mirror on pbias
+    loads = [both(lambda: dummy("xloada", "VDD", 2)), half("xpdiode", 4), pair("xloada", "xloadb", 4),
+             half("xnsource", 4)]
+    tail = [half("xtail", 12), half("xcmsource", 2)]
+    complements = mos("xcmsourcecas") + mos("xck1bp") + mos("xck2bp") + mos("xazbp")
     # input pair as a common-centroid quad
     inp, inn = mos("xinp", 2), mos("xinn", 2)
-    quad_low = [dummy("xinp", "tail", 2), inp[0], inn[0], dummy("xinp", "tail", 2)]
-    quad_high = [dummy("xinp", "tail", 2), inn[1], inp[1], dummy("xinp", "tail", 2)]
-    # NMOS mirror on IBIAS and the CMFB sinks, each interdigitated between dummies
-    ends = lambda units, like, net: [dummy(like, net, 2)] + units + [dummy(like, net, 2)]  # noqa: E731
-    mirror = ends(interleave([pairs(n) for n in ("xbias", "xpsink", "xpsource", "xauxtail", "xsinka", "xsinkb")]),
-                  "xsinka", "VSS")
-    cmfb = ends(interleave([pairs("xcmsinka"), pairs("xcmsinkb")]), "xcmsinka", "VSS")
-    aux = ends(interleave([mos("xauxa"), mos("xauxb")]), "xauxa", "VSS")
-    # cascodes with the storage switches beside them, so the outputs meet in one channel
-    cascodes = (mos("xazna") + mos("xbiascas") + mos("xpsinkcas")
-                + interleave([mos("xncasa", 2), mos("xncasb", 2)])
-                + mos("xpsourcecas") + mos("xndiode") + mos("xaznb"))
-    pcascodes = (mos("xazpa") + mos("xpdiodecas")
-                 + interleave([mos("xpcasa", 2), mos("xpcasb", 2)])
-                 + mos("xpcdiode") + mos("xazpb"))
-    # PMOS mirror on pbias
-    loads = ends(interleave([pairs(n) for n in ("xpdiode", "xnsource", "xloada", "xloadb")]), "xloada", "VDD")
-    tail = mos("xtail", max(1, int(plan.devices["xtail"][2].get("ng", "1")) // 4))
-    resistors = [plan.resistor("xnshift"), plan.resistor("xpshift")]
-    switches = resistors + mos("xstart") + rest("nmos")
+    quad_low = [both(lambda: dummy("xinp", "tail", 2)), ([inp[0]], [inn[0]])]
+    quad_high = [both(lambda: dummy("xinp", "tail", 2)), ([inn[1]], [inp[1]])]
     rows = [
-        (caps, "c"),
-        (switches, "n"),
-        (cmfb + aux, "n"),
-        (mirror, "n"),
-        (cascodes, "n"),
-        (pcascodes, "p:VDD", "flip"),
-        (loads, "p:VDD", "flip"),
-        (tail + rest("pmos"), "p:VDD", "flip"),
-        (quad_low, "p:tail", "flip"),
-        (quad_high, "p:tail", "flip"),
+        row(caps, "c", middle=[feed_unit("cmcontrol")]),
+        row(switches, "n", middle=[feed_unit("cmcontrol")]),
+        row(pswitches, "p:VDD", True, [feed_unit("cmcontrol")]),
+        row(cmfb, "n", True),
+        row(mirror, "n"),
+        row(cascodes, "n"),
+        row([], "n", middle=inverters),
+        row(pcascodes, "p:VDD", True),
+        row(loads, "p:VDD", True),
+        row(tail, "p:VDD", True, complements),
+        row(quad_low, "p:tail", True),
+        row(quad_high, "p:tail", True),
     ]
     return plan, rows
 
 
 # Capacitor array of sccore, by (row, column) of the inner 3 x 4
-# Each unit faces its other-side twin through the array's centre, so every differential pair of
-# units, and each set of six, has its centroid there.
+# Each p unit faces its n twin across the vertical axis, each row holds one pair of units of
+# each set, and each side of each set has one unit in every row.
 ARRAY = [
-    ["xap/xca", "xbp/xcb", "xap/xcf", "xbp/xca"],
-    ["xap/xcb", "xbp/xcf", "xbn/xcf", "xan/xcb"],
-    ["xbn/xca", "xan/xcf", "xbn/xcb", "xan/xca"],
+    ["xap/xca", "xbp/xcb", "xbn/xcb", "xan/xca"],
+    ["xan/xcf", "xbp/xcf", "xbn/xcf", "xap/xcf"],
+    ["xbn/xca", "xap/xcb", "xan/xcb", "xbp/xca"],
 ]
+SCCORE_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("INP", "INN"), ("TAP", "TAN"), ("SMP", "SMN"),
+                ("RFP", "RFN"), ("ABP", "ABN"), ("AFP", "AFN")]
+SCCORE_QUIET = {n for pair in SCCORE_PAIRS for n in pair} | {"VCM", "VCMI", "VDD", "VSS"}
 
 
 def sccore():
-    plan = Plan("sccore")
-    caps = [[plan.cap(n) for n in line] for line in ARRAY]
+    pairs = SCCORE_PAIRS + [(s + "p_" + end, s + "n_" + end) for s in "ab" for end in ("top", "a", "b", "f")]
+    guarded = ["SUMP", "SUMN", "ap_top", "an_top", "bp_top", "bn_top"]
+    plan = Plan("sccore", pairs, guarded, lambda n: n in SCCORE_QUIET or re.match(r"[ab][pn]_", n))
     size = microns(plan.devices[ARRAY[0][0]][2]["w"])
     ring = lambda: cap_unit(size, "VSS", "VSS")  # noqa: E731
-    array = [[ring() for _ in range(len(ARRAY[0]) + 2)]]
-    array += [[ring()] + line + [ring()] for line in caps]
-    array += [[ring() for _ in range(len(ARRAY[0]) + 2)]]
-    # switches of sets A and B, then the drivers in two halves, each PMOS row over its NMOS row
-    rest = sorted(n for n in plan.devices if n not in plan.used)
-    gates = [n for n in rest if n.count("/") == 2]
-    logic = [n for n in rest if n not in gates]
+    edge = [([ring(), ring(), ring()], [ring(), ring(), ring()])]
+    rows = [row(edge, "c")]
+    for line in ARRAY:
+        units = [plan.cap(n) for n in line]
+        rows.append(row([([ring()], [ring()]), (units[:2], units[2:])], "c"))
+    rows.append(row(edge, "c"))
+    # switches of each set, the top-plate switches outermost beside the summing-node trunks
+    twin = lambda n: n[:2] + "n" + n[3:]  # noqa: E731
+    order = lambda n: (n.count("/"), "fba".index(n.split("/")[1][1]) if n.count("/") == 2 else 0, n)  # noqa: E731
+    for s in "ab":
+        sides = ("x%sp" % s, "x%spentry" % s)
+        own = sorted((n for n in plan.devices if n not in plan.used and n.split("/")[0] in sides), key=order)
+        for kind in ("nmos", "pmos"):
+            # the plate switch to VCMI takes the plate on its source strips, away from its gate
+            swap = lambda n: n.endswith("/xnv")  # noqa: E731
+            blocks = [(plan.mos(n, swap=swap(n)), plan.mos(twin(n), swap=swap(n)))
+                      for n in own if kind in plan.devices[n][0]]
+            rows.append(row(blocks, "n" if kind == "nmos" else "p:VDD", kind == "pmos"))
+    # drivers in two halves, each PMOS row over its NMOS row, the summing-node reset at the ends
+    logic = sorted(n for n in plan.devices if n not in plan.used and n not in ("xsrp", "xsrn"))
     owners = sorted({n.split("/")[0] for n in logic})
-    groups = [[n for n in gates if n.startswith("xa")], [n for n in gates if n.startswith("xb")],
-              [n for n in logic if n.split("/")[0] in owners[: len(owners) // 2]],
+    halves = [[n for n in logic if n.split("/")[0] in owners[: len(owners) // 2]],
               [n for n in logic if n.split("/")[0] in owners[len(owners) // 2:]]]
-    rows = [(line, "c") for line in array]
-    for names in groups:
-        rows.append(([u for n in names if "nmos" in plan.devices[n][0] for u in plan.mos(n)], "n"))
-        rows.append(([u for n in names if "pmos" in plan.devices[n][0] for u in plan.mos(n)], "p:VDD", "flip"))
+    reset = [(plan.mos("xsrp"), plan.mos("xsrn"))]
+    for k, names in enumerate(halves):
+        nmos = [u for n in names if "nmos" in plan.devices[n][0] for u in plan.mos(n)]
+        pmos = [u for n in names if "pmos" in plan.devices[n][0] for u in plan.mos(n)]
+        rows.append(row(reset if k == 0 else [], "n", middle=nmos))
+        rows.append(row([], "p:VDD", True, pmos))
     return plan, rows
 
 

@@ -50,60 +50,57 @@ last decision against zero completes the 1024 codes.
 
 ## Results
 
-The whole converter is signed off on the schematic in signoff/adc.toml. The drawn ota and sccore
-are judged in signoff/signal_loop.toml, clean in DRC and LVS and simulated extracted, where their
-loop still misses its common-mode and first-transfer rows (doc/failures.rst). Figures come from
-the sign-off run of commit ab78b61 on a clean clone (`.ci/run`), schematic unless marked. In that
-run loop_settle stopped at tt with 'timestep too small' 17 ns after the edge that ends its
-measured half, after its figures had been read, so its rows have no figure at tt there. The tt
-figures in brackets come from a variant of the bench that ends before that edge (`signoff sim`),
-which moved the same stop to ff_cold and is not taken in. These rows stand in signoff/pending.
+The whole converter is signed off in signoff/adc.toml with ota and sccore drawn and simulated
+extracted in every bench, and the other cells as schematics. The drawn cells are also judged on
+their own in signoff/signal_loop.toml, clean in DRC and LVS. Figures marked extracted come from
+`signoff sim signoff/adc.toml BENCH --corner ...` runs of the committed circuits and layout
+(loop_settle, ota_stb, gain_curve, switch_rc and offset_storage). dc_inputs and power come from
+the sign-off run of commit ab78b61 on the schematic, as do comparator_offset and bias_startup,
+whose cells have not changed since.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_inputs_tt | at most 2 LSB | 0.90 | | | | schematic | met |
-| dc_inputs | at most 2 LSB | 0.90 | 1.40 | 0.77 | 0.65 | schematic | met |
-| opamp_pm | at least 55 deg | 86.3 | 86.7 | 88.1 | 85.8 | schematic | met |
-| opamp_pm | at least 55 deg | 86.7 | 88.1 | 89.9 | 85.3 | extracted ota | met |
-| opamp_cm_pm | at least 55 deg | 78.4 | 79.1 | 77.7 | 77.6 | schematic | met |
-| signal_loop_settling | at most 0.5 LSB | (0.0036) | 0.017 | 0.0017 | 0.0072 | schematic | pending (tt) |
-| signal_loop_settling | at most 0.5 LSB | | | 0.074 | | extracted loop | met |
-| reference_loop_settling | at most 0.5 LSB | (0.0004) | 0.0002 | 0.0003 | 0.0021 | schematic | pending (tt) |
-| common_mode (project) | at most 20 mV | (6.3) | 3.8 | 3.3 | 20.4 | schematic | pending |
-| common_mode (project) | at most 20 mV | | | 55.4 | | extracted loop | pending |
-| vcmi (project) | at most 15 mV | (0.68) | 3.8 | 0.82 | 0.26 | schematic | pending (tt) |
-| first_transfer (project) | at most 2% | (0.45) | 0.63 | 0.39 | 0.34 | schematic | pending (tt) |
-| first_transfer (project) | at most 2% | | | 15.7 | | extracted loop | pending |
-| first_ratio (project) | at most 1% | (0.011) | 0.053 | 0.012 | 0.015 | schematic | pending (tt) |
-| first_ratio (project) | at most 1% | | | 13.5 | | extracted loop | pending |
-| comparator_offset | sigma at most 5 mV | 2.77 (50 samples) | | | | schematic | met |
-| power | at most 1.0 mW | 0.51 | | | | schematic | met |
-| bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
+| dc_inputs_tt | at most 2 LSB | 0.90 | | | | schematic, ab78b61 | met |
+| dc_inputs | at most 2 LSB | 0.90 | 1.40 | 0.77 | 0.65 | schematic, ab78b61 | met |
+| opamp_pm | at least 55 deg | 87.2 | 87.8 | 89.2 | 86.6 | extracted ota | met |
+| opamp_cm_pm | at least 55 deg | 78.4 | 78.9 | 76.4 | 77.7 | extracted ota | met |
+| signal_loop_settling | at most 0.5 LSB | 0.0082 | 0.171 | 0.020 | 0.0005 | extracted loops | met |
+| reference_loop_settling | at most 0.5 LSB | 0.0006 | 0.014 | 0.0017 | 0.0004 | extracted loops | met |
+| common_mode (project) | at most 20 mV | 5.6 | 1.9 | 6.5 | 13.8 | extracted loops | met |
+| vcmi (project) | at most 15 mV | 0.46 | 3.7 | 0.94 | 0.15 | extracted loops | met |
+| first_transfer (project) | at most 2% | 1.08 | 0.90 | 0.62 | 1.43 | extracted loops | met |
+| first_ratio (project) | at most 1% | 0.41 | 0.16 | 0.13 | 0.76 | extracted loops | met |
+| comparator_offset | sigma at most 5 mV | 2.77 (50 samples) | | | | schematic, ab78b61 | met |
+| power | at most 1.0 mW | 0.51 | | | | schematic, ab78b61 | met |
+| bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us), ab78b61 | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 117 | | 72 | | schematic, 20 samples | pending |
-| carry_step (project) | at most 0.2 LSB | | 0.121 | 0.080 | | schematic | met |
-| first_inl (project) | at most 0.5 LSB | 0.027 | 0.342 | 0.036 | 0.016 | schematic | met |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 124 | | 93 | | extracted, 20 samples | pending |
+| carry_step (project) | at most 0.2 LSB | | 0.101 | 0.063 | | extracted ota, rows at ss_hot and ss_cold | met |
+| first_inl (project) | at most 0.5 LSB | 0.032 | 0.339 | 0.045 | 0.045 | extracted ota | met |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
 | model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
-adc_dc at tt converts the eight DC inputs (differential volts) to these codes, and the lowest then
-the highest input back to back to the same codes (repeat_err_lsb 0 at every corner):
+loop_settle's figures come from one run a corner, each from rest with the 3 us reset.
+
+adc_dc at tt converts the eight DC inputs (differential volts) to these codes on the schematic
+(ab78b61), and the lowest then the highest input back to back to the same codes (repeat_err_lsb 0
+at every corner):
 
 | input (V) | -0.492 | -0.3461 | -0.2087 | -0.0702 | +0.0693 | +0.2081 | +0.3472 | +0.492 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | code | 6 | 155 | 297 | 439 | 583 | 726 | 869 | 1017 |
 
-The drawn cells cover 49,426 um2 (ota, 243.9 by 202.7 um) and 85,586 um2 (sccore, 235.1 by 364.0 um), both clean in the
-kit's DRC deck and matched by LVS. Their wiring is loose and far from the plan's area, and it is
-the wiring that spoils the extracted loop. doc/signal_loop_layout.png shows both cells.
+The drawn cells cover 76,308 um2 (ota, 276.0 by 276.5 um) and 122,360 um2 (sccore, 305.1 by
+401.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
+image about its axis, so every p net and its n twin see the same wiring, and the high-impedance
+nets run between VSS shields. doc/signal_loop_layout.png shows both cells.
 
-The sign-off run of commit ab78b61 took 77 minutes on 8 cores, against the 45 minutes aimed at
-(listed in signoff/pending). Two faults are planted: tests/faults/sequencer_sign.patch, a dropped
-sign in the code assembly, caught by the sequencer bench, and tests/faults/quad_cross_drain.patch,
-a crossed drain in the op-amp's input quad, caught by LVS. A third,
-tests/faults/cmfb_reference.patch, charges the CMFB refresh capacitors from the wrong bias node and
-moves the common mode to 67 mV at tt, but its row misses at ff_cold without it, so it stands
-pending. Everything not yet met or built is listed in signoff/pending, which CI prints.
+Three faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
+is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
+op-amp's input quad, is caught by LVS, and tests/faults/cmfb_reference.patch, which charges the
+CMFB refresh capacitors from the folding sinks' gate, is drawn into the layout and moves the drawn
+loop's common mode to 71 mV at ss_cold, which the common_mode row of signoff/signal_loop.toml
+catches. Everything not yet met or built is listed in signoff/pending, which CI prints.
 doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
 doc/failures.rst the design failures met so far.
 
