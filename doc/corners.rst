@@ -148,5 +148,6 @@ comparator_offset runs 50 fixed-seed samples at every corner and offset_after_st
 and ss_cold, both in the sign-off run. `make mismatch` runs adc_dc at ss_cold over five
 fixed-seed samples and writes each sample's max_err_lsb to build/mismatch/max_err_lsb.md.
 `make mismatch` has not been run yet: its 54 whole-converter conversions (five samples and the
-nominal run, nine conversions each) take about an hour of eight cores. It stays listed in
+nominal run, nine conversions each) take about two hours of eight cores with ota and sccore
+extracted. It stays listed in
 signoff/pending.

@@ -151,8 +151,8 @@ Findings of the review of the first build
 The first build was read as netlists and waveforms (loop_settle at tt and ss_cold with the
 op-amps' outputs, VCMI and the CMFB control nodes saved), and the amended plan was read once more
 for faults at limits, errors and mode changes. The figures below come from the schematic unless
-marked otherwise, from the sign-off run recorded in the README. loop_settle has no figures at tt
-in that run (a solver stop just after its last reading, listed in signoff/pending).
+marked otherwise. Figures marked extracted come from `signoff sim signoff/adc.toml` runs with ota
+and sccore drawn and extracted, recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -169,23 +169,23 @@ in that run (a solver stop just after its last reading, listed in signoff/pendin
      - Serious
      - Small CMFB devices of their own (20 um2 of gate), 100 fF refresh capacitors equal to the
        sense capacitors, a reference diode made of half a CMFB device, and no .ic in any bench.
-     - loop_settle from rest, out_cm_mv: 3.8 mV at ss_hot, 3.3 mV at ss_cold and 20.4 mV at
-       ff_cold (schematic, sign-off run), so the 20 mV row misses at ff_cold and is listed; 55.4
-       mV with the drawn loop at ss_cold (listed). The loss at ss_cold that this finding was
-       blamed for had another cause, the low-half enable latch (doc/failures.rst).
+     - loop_settle from rest, out_cm_mv: 5.6, 1.9, 6.5 and 13.8 mV at tt, ss_hot, ss_cold and
+       ff_cold (extracted), met against 20 mV, after the discharge-side CMFB switches went to
+       0.3u/0.6u and the drawing's CMFB sinks to the schematic's fingers (doc/failures.rst). The
+       loss at ss_cold that this finding was blamed for had another cause, the low-half enable
+       latch.
    * - R13
      - VCMI is pulled around by the charge that the resets return.
      - Serious
      - The VCMI buffer sources 20 uA instead of 2.5 uA and its amplifier slews four times faster.
-     - loop_settle, vcmi_dev_mv: 0.8 mV at ss_cold and 3.7 mV at ss_hot (schematic), met
-       against 15 mV.
+     - loop_settle, vcmi_dev_mv: 0.46, 3.7, 0.94 and 0.15 mV at tt, ss_hot, ss_cold and ff_cold
+       (extracted), met against 15 mV.
    * - R14
      - Settling judged against a wrong final value.
      - Serious
      - loop_settle prints the first transfers: P against R/2, and FIRST against its input at 0.26
        and +-0.984 of full scale.
-     - first_transfer_err_pct 0.34 to 0.63% at ss_hot, ss_cold and ff_cold (schematic), met
-       against 2%; 15.7% with the drawn loop at ss_cold (listed).
+     - first_transfer_err_pct 0.62 to 1.43%, worst at ff_cold (extracted), met against 2%.
    * - R15
      - The gain-curve check could not fail.
      - Serious
@@ -193,9 +193,9 @@ in that run (a solver stop just after its last reading, listed in signoff/pendin
        step at the major carry with 9 mV of comparator offset (3 sigma of comp_offset) and the
        endpoint-fit INL of FIRST. The op-amp's gain is 50.5 to 55.7 dB at mid-swing, under the
        plan's 60 dB, but these two figures, which are what the gain budget stood for, are met.
-     - carry_step 0.08 to 0.12 LSB (worst at ss_hot), met against 0.2 LSB; first_inl 0.34 LSB at
-       ss_hot, met against 0.5 LSB, and 0.82 LSB at the ff, 1.08 V, 85 C crossing, where the edge
-       gain falls to 37.9 dB (listed in signoff/pending).
+     - carry_step 0.063 and 0.101 LSB at ss_cold and ss_hot (extracted ota), met against 0.2 LSB;
+       first_inl 0.34 LSB at ss_hot, met against 0.5 LSB, and 0.90 LSB at the ff, 1.08 V, 85 C
+       crossing, where the edge gain is lowest (listed in signoff/pending).
    * - R16
      - loop_settle's short TRACK stored offsets before the bias was live.
      - Serious
@@ -208,9 +208,9 @@ in that run (a solver stop just after its last reading, listed in signoff/pendin
      - Serious
      - loop_settle now makes the full 250 mV first transfer. The 9u/18u switches add about 0.19 pF
        to the reference loop's load.
-     - ref_err_lsb 0.0003 LSB at ss_cold and under 0.001 LSB at ss_hot, read at the phase end
-       (schematic), met against 0.5 LSB. At ss_cold the phase starts 25 ns after its edge, so
-       the loops have 225 ns, and the bench reads them there.
+     - ref_err_lsb 0.0017 LSB at ss_cold and 0.014 LSB at ss_hot, read at the phase end
+       (extracted), met against 0.5 LSB. At the slow corners the phase starts up to 26 ns after
+       its edge, so the loops have about 224 ns, and the bench reads them there.
    * - R18
      - Eight runs from rest are eight first conversions.
      - Serious
@@ -221,8 +221,7 @@ in that run (a solver stop just after its last reading, listed in signoff/pendin
      - The first-transfer rows bound each loop alone.
      - Minor
      - first_ratio_err_pct, the ratio of FIRST's gain to P's.
-     - 0.012 to 0.053% at ss_hot, ss_cold and ff_cold (schematic), met against 1%; 13.5% with
-       the drawn loop at ss_cold (listed).
+     - 0.13 to 0.76%, worst at ff_cold (extracted), met against 1%.
    * - R20
      - Switch RC was counted on two units.
      - Minor

@@ -62,6 +62,9 @@ whose cells have not changed since.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | dc_inputs_tt | at most 2 LSB | 0.90 | | | | schematic, ab78b61 | met |
 | dc_inputs | at most 2 LSB | 0.90 | 1.40 | 0.77 | 0.65 | schematic, ab78b61 | met |
+| dc_inputs_tt | at most 2 LSB | 3.21 | | | | extracted, sign-off run of c52de74 | missed, pending |
+| dc_inputs | at most 2 LSB | 3.21 | 2.54 | 2.54 | 5.79 | extracted, sign-off run of c52de74 | missed, pending |
+| power | at most 1.0 mW | 0.55 | | | | extracted, sign-off run of c52de74 | met |
 | opamp_pm | at least 55 deg | 87.2 | 87.8 | 89.2 | 86.6 | extracted ota | met |
 | opamp_cm_pm | at least 55 deg | 78.4 | 78.9 | 76.4 | 77.7 | extracted ota | met |
 | signal_loop_settling | at most 0.5 LSB | 0.0082 | 0.171 | 0.020 | 0.0005 | extracted loops | met |
@@ -94,6 +97,14 @@ The drawn cells cover 76,308 um2 (ota, 276.0 by 276.5 um) and 122,360 um2 (sccor
 401.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
 image about its axis, so every p net and its n twin see the same wiring, and the high-impedance
 nets run between VSS shields. doc/signal_loop_layout.png shows both cells.
+
+The sign-off run of commit c52de74 on a clean clone (`.ci/run`) took 111 minutes on 8 cores and
+ended SIGNOFF FAIL for adc.toml and SIGNOFF PASS for signal_loop.toml. With ota and sccore
+extracted, adc_dc misses dc_inputs at every corner (codes at tt 8, 155, 295, 440, 583, 728, 870,
+1016, repeat_err_lsb 0 to 1). The error is a step at the major carry, where the ratio of FIRST's
+gain to the reference loop's first transfer weighs about 512 codes, so the extracted loops' 0.4
+to 0.8% ratio error, within its own 1% row, is 2 to 4 codes there. It is listed in
+signoff/pending and not mended yet.
 
 Three faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
 is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
