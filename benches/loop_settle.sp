@@ -142,9 +142,9 @@ bminuscm minuscm 0 v={abs((v(moutp) + v(moutn))/2 - v(vcm))}
 bvcmidev vcmidev 0 v={abs(v(vcmi) - v(vcmiidle))}
 bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 
-* The step is held to 0.5 ns. With longer steps the solver stepped over an inverter threshold in
-* the clock generator's delay lines, and the tt run stopped with 'timestep too small' 17 ns after
-* a clock edge.
+* The step is held to 0.5 ns. With steps of up to 5 ns the tt run stopped with 'timestep too
+* small' 17 ns after a clock edge, where the clock generator's delay lines cross their inverters'
+* thresholds.
 .option method=gear klu
 .save v(signal) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
 .save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev) v(lc) v(vdd)

@@ -101,14 +101,14 @@ xrefresha chargea dischargea cap_cmim w=8.16u l=8.16u
 xrefreshb chargeb dischargeb cap_cmim w=8.16u l=8.16u
 
 * refresh switches on CK1
-* 2.5u/5u gates keep 5 ns on 100 fF at mid-rail at ss_cold (switch_rc) on the VCM and output side.
+* On the VCM side 2.5u/5u gates keep 5 ns on 100 fF at mid-rail at ss_cold (switch_rc).
 xchargea1n chargea CK1 VCM VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargea1p chargea ck1b VCM VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xchargeb1n chargeb CK1 VCM VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargeb1p chargeb ck1b VCM VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * The discharge plates sit at the CMFB reference, 0.30 to 0.38 V, where the PMOS half is off
 * and the NMOS channel charge is not cancelled. At 2.5u they moved the output common mode by
-* about 12 mV at ff_cold. Near minimum they still share in under a nanosecond.
+* about 12 mV at ff_cold. Near minimum they still settle 100 fF well within a 245 ns phase.
 xdischargea1n dischargea CK1 cmreference VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdischargea1p dischargea ck1b cmreference VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdischargeb1n dischargeb CK1 cmreference VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -119,7 +119,7 @@ xchargea2n chargea CK2 OUTN VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps
 xchargea2p chargea ck2b OUTN VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xchargeb2n chargeb CK2 OUTP VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xchargeb2p chargeb ck2b OUTP VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* near minimum at the CMFB reference, as on CK1
+* Near minimum at the CMFB reference, as on CK1. The output side keeps 2.5u/5u (switch_rc).
 xdischargea2n dischargea CK2 cmcontrol VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdischargea2p dischargea ck2b cmcontrol VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdischargeb2n dischargeb CK2 cmcontrol VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -151,7 +151,7 @@ Findings of the review of the first build
 The first build was read as netlists and waveforms (loop_settle at tt and ss_cold with the
 op-amps' outputs, VCMI and the CMFB control nodes saved), and the amended plan was read once more
 for faults at limits, errors and mode changes. The figures below come from the schematic unless
-marked otherwise. Figures marked extracted come from `signoff sim signoff/adc.toml` runs with ota
+marked otherwise. Figures marked extracted come from the sign-off run of commit c52de74, with ota
 and sccore drawn and extracted, recorded in the README.
 
 .. list-table::
@@ -216,7 +216,8 @@ and sccore drawn and extracted, recorded in the README.
      - Serious
      - adc_dc runs a ninth conversion pair, the lowest input then the highest, and takes power
        over the second.
-     - repeat_err_lsb 0 at every corner (schematic, sign-off run).
+     - repeat_err_lsb 0 at tt, ss_hot and ss_cold and 1 at ff_cold (extracted), met within the
+       1 LSB of the bench.
    * - R19
      - The first-transfer rows bound each loop alone.
      - Minor
@@ -231,4 +232,4 @@ and sccore drawn and extracted, recorded in the README.
      - CI under 40 minutes is not supported.
      - Minor
      - adc_dc runs its nine conversions at once within the cores; the aim is 45 minutes.
-     - 77 minutes for the whole sign-off run on 8 cores (listed).
+     - 111 minutes for the whole sign-off run on 8 cores with ota and sccore extracted (listed).

@@ -58,8 +58,9 @@ discharge side sit at the CMFB reference, 0.30 to 0.38 V, where the PMOS half of
 off and the NMOS channel charge, 2.5u wide, is not cancelled. It lands on the control node and
 the refresh plates every period. The discharge-side switches are now 0.3u/0.6u, which still share
 100 fF in under a nanosecond, and the VCM and output side keeps 2.5u/5u for its 5 ns switch RC.
-loop_settle then reads 2.4, 4.8, 2.2 and 3.4 mV at tt, ss_hot, ss_cold and ff_cold (schematic, with
-the storage path of the offset attempt A2 below).
+In the sign-off run of commit c52de74, with ota and sccore extracted and the storage path of the
+second offset attempt below, loop_settle reads 5.6, 1.9, 6.5 and 13.8 mV at tt, ss_hot, ss_cold
+and ff_cold.
 
 Simulation time of the whole converter
 --------------------------------------
@@ -194,3 +195,14 @@ The row stays listed with its best figure. What would reach it is a phase order 
 closes while the summing-node reset still holds the node, and the reset opens last, so that only
 half of one reset switch's charge is kept. That needs an early top phase for each set, new nets
 into sccore and a clock generator tap, and is not built.
+
+Step at the major carry with the loops extracted
+------------------------------------------------
+In the sign-off run of commit c52de74, with ota and sccore extracted, adc_dc gave 3.21, 2.54, 2.54
+and 5.79 LSB at tt, ss_hot, ss_cold and ff_cold against the 2 LSB row. On the schematic it gave
+0.65 to 1.40 LSB. The codes step at the major carry. There FIRST's gain against the reference
+loop's first transfer weighs about 512 codes, and extracted that ratio is off by 0.41% at tt and
+0.76% at ff_cold (first_ratio, met against its own 1% row), which is 2 to 4 codes. The wiring on
+the summing nodes lowers both loops' feedback factors, but not by the same amount in FIRST's and
+the reference loop's configurations. No fix is built yet. The first_ratio row alone can't guard
+this, because 1% is 5 codes at the major carry.

@@ -52,66 +52,60 @@ last decision against zero completes the 1024 codes.
 
 The whole converter is signed off in signoff/adc.toml with ota and sccore drawn and simulated
 extracted in every bench, and the other cells as schematics. The drawn cells are also judged on
-their own in signoff/signal_loop.toml, clean in DRC and LVS. Figures marked extracted come from
-`signoff sim signoff/adc.toml BENCH --corner ...` runs of the committed circuits and layout
-(loop_settle, ota_stb, gain_curve, switch_rc and offset_storage). dc_inputs and power come from
-the sign-off run of commit ab78b61 on the schematic, as do comparator_offset and bias_startup,
-whose cells have not changed since.
+their own in signoff/signal_loop.toml. Every figure below comes from the sign-off run of commit
+c52de74 on a clean clone (`.ci/run`), which took 111 minutes on 8 cores. adc.toml ended SIGNOFF
+FAIL on dc_inputs, and signal_loop.toml ended SIGNOFF PASS.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_inputs_tt | at most 2 LSB | 0.90 | | | | schematic, ab78b61 | met |
-| dc_inputs | at most 2 LSB | 0.90 | 1.40 | 0.77 | 0.65 | schematic, ab78b61 | met |
-| dc_inputs_tt | at most 2 LSB | 3.21 | | | | extracted, sign-off run of c52de74 | missed, pending |
-| dc_inputs | at most 2 LSB | 3.21 | 2.54 | 2.54 | 5.79 | extracted, sign-off run of c52de74 | missed, pending |
-| power | at most 1.0 mW | 0.55 | | | | extracted, sign-off run of c52de74 | met |
-| opamp_pm | at least 55 deg | 87.2 | 87.8 | 89.2 | 86.6 | extracted ota | met |
-| opamp_cm_pm | at least 55 deg | 78.4 | 78.9 | 76.4 | 77.7 | extracted ota | met |
-| signal_loop_settling | at most 0.5 LSB | 0.0082 | 0.171 | 0.020 | 0.0005 | extracted loops | met |
-| reference_loop_settling | at most 0.5 LSB | 0.0006 | 0.014 | 0.0017 | 0.0004 | extracted loops | met |
-| common_mode (project) | at most 20 mV | 5.6 | 1.9 | 6.5 | 13.8 | extracted loops | met |
-| vcmi (project) | at most 15 mV | 0.46 | 3.7 | 0.94 | 0.15 | extracted loops | met |
-| first_transfer (project) | at most 2% | 1.08 | 0.90 | 0.62 | 1.43 | extracted loops | met |
-| first_ratio (project) | at most 1% | 0.41 | 0.16 | 0.13 | 0.76 | extracted loops | met |
-| comparator_offset | sigma at most 5 mV | 2.77 (50 samples) | | | | schematic, ab78b61 | met |
-| power | at most 1.0 mW | 0.51 | | | | schematic, ab78b61 | met |
-| bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us), ab78b61 | met |
+| dc_inputs_tt | at most 2 LSB | 3.21 | | | | extracted | missed, pending |
+| dc_inputs | at most 2 LSB | 3.21 | 2.54 | 2.54 | 5.79 | extracted | missed, pending |
+| opamp_pm | at least 55 deg | 87.2 | 87.8 | 89.2 | 86.6 | extracted | met |
+| opamp_cm_pm | at least 55 deg | 78.4 | 78.9 | 76.4 | 77.7 | extracted | met |
+| signal_loop_settling | at most 0.5 LSB | 0.0082 | 0.171 | 0.020 | 0.0005 | extracted | met |
+| reference_loop_settling | at most 0.5 LSB | 0.0006 | 0.014 | 0.0017 | 0.0004 | extracted | met |
+| common_mode (project) | at most 20 mV | 5.6 | 1.9 | 6.5 | 13.8 | extracted | met |
+| vcmi (project) | at most 15 mV | 0.46 | 3.7 | 0.94 | 0.15 | extracted | met |
+| first_transfer (project) | at most 2% | 1.08 | 0.90 | 0.62 | 1.43 | extracted | met |
+| first_ratio (project) | at most 1% | 0.41 | 0.16 | 0.13 | 0.76 | extracted | met |
+| comparator_offset | sigma at most 5 mV | 2.76 (50 samples) | | | | schematic | met |
+| power | at most 1.0 mW | 0.55 | | | | extracted | met |
+| bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
 | offset_after_storage (project) | 3 sigma at most 35 uV | 124 | | 93 | | extracted, 20 samples | pending |
-| carry_step (project) | at most 0.2 LSB | | 0.101 | 0.063 | | extracted ota, rows at ss_hot and ss_cold | met |
-| first_inl (project) | at most 0.5 LSB | 0.032 | 0.339 | 0.045 | 0.045 | extracted ota | met |
+| carry_step (project) | at most 0.2 LSB | | 0.101 | 0.063 | | extracted | met |
+| first_inl (project) | at most 0.5 LSB | 0.032 | 0.339 | 0.045 | 0.045 | extracted | met |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
 | model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
-loop_settle's figures come from one run a corner, each from rest with the 3 us reset.
+Extracted means ota and sccore drawn and extracted, with the other cells as schematics. Each
+loop_settle figure comes from one run a corner, from rest with the 3 us reset. In
+signal_loop.toml the drawn loop alone reads the same figures at ss_cold.
 
-adc_dc at tt converts the eight DC inputs (differential volts) to these codes on the schematic
-(ab78b61), and the lowest then the highest input back to back to the same codes (repeat_err_lsb 0
-at every corner):
+adc_dc at tt converts the eight DC inputs (differential volts) to these codes, and the lowest then
+the highest input back to back within one code of them (repeat_err_lsb 0, and 1 at ff_cold):
 
 | input (V) | -0.492 | -0.3461 | -0.2087 | -0.0702 | +0.0693 | +0.2081 | +0.3472 | +0.492 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| code | 6 | 155 | 297 | 439 | 583 | 726 | 869 | 1017 |
+| code | 8 | 155 | 295 | 440 | 583 | 728 | 870 | 1016 |
+
+The miss in dc_inputs is a step at the major carry. There the ratio of FIRST's gain to the
+reference loop's first transfer weighs about 512 codes. The extracted loops' ratio error of 0.4
+to 0.8% is within its own 1% row, but it is 2 to 4 codes at that carry. On the schematic, in the
+sign-off run of commit ab78b61, the same bench gave 0.65 to 1.40 LSB. The row is listed in
+signoff/pending and not mended yet.
 
 The drawn cells cover 76,308 um2 (ota, 276.0 by 276.5 um) and 122,360 um2 (sccore, 305.1 by
 401.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
 image about its axis, so every p net and its n twin see the same wiring, and the high-impedance
 nets run between VSS shields. doc/signal_loop_layout.png shows both cells.
 
-The sign-off run of commit c52de74 on a clean clone (`.ci/run`) took 111 minutes on 8 cores and
-ended SIGNOFF FAIL for adc.toml and SIGNOFF PASS for signal_loop.toml. With ota and sccore
-extracted, adc_dc misses dc_inputs at every corner (codes at tt 8, 155, 295, 440, 583, 728, 870,
-1016, repeat_err_lsb 0 to 1). The error is a step at the major carry, where the ratio of FIRST's
-gain to the reference loop's first transfer weighs about 512 codes, so the extracted loops' 0.4
-to 0.8% ratio error, within its own 1% row, is 2 to 4 codes there. It is listed in
-signoff/pending and not mended yet.
-
 Three faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
 is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
-op-amp's input quad, is caught by LVS, and tests/faults/cmfb_reference.patch, which charges the
-CMFB refresh capacitors from the folding sinks' gate, is drawn into the layout and moves the drawn
-loop's common mode to 71 mV at ss_cold, which the common_mode row of signoff/signal_loop.toml
-catches. Everything not yet met or built is listed in signoff/pending, which CI prints.
+op-amp's input quad, is caught by LVS. tests/faults/cmfb_reference.patch charges the CMFB refresh
+capacitors from the folding sinks' gate. It is drawn into the layout and moves the drawn loop's
+common mode to 71 mV at ss_cold, which the common_mode row of signoff/signal_loop.toml catches.
+Everything not yet met or built is listed in signoff/pending, which CI prints.
 doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
 doc/failures.rst the design failures met so far.
 
