@@ -4,10 +4,10 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 COSIM := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl seq_tb test mismatch clean layout render
+.PHONY: all rtl seq_tb test mismatch clean layout extracted render
 
 # Eight DC inputs at the typical corner
-all: rtl
+all: rtl extracted
 	$(SIGNOFF) sim signoff/adc.toml adc_dc --corner tt --out build/make -j 1
 
 rtl: $(COSIM)
@@ -32,12 +32,17 @@ export KLAYOUT_PATH
 layout:
 	$(PYTHON_EXE) layout/signal_loop.py
 
+# Magic's extraction of the drawn cells, with their parallel fingers merged for simulation
+extracted: layout
+	$(SIGNOFF) extract signoff/signal_loop.toml ota sccore
+	for cell in ota sccore; do python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
+
 render: layout
 	klayout -zz -r layout/render.py
 
 # Own tests, then both configurations side by side
 # The drawn signal loop's configuration is short, so it takes two cores beside the converter's.
-test: rtl layout
+test: rtl extracted
 	python3 -m pytest -q tests
 	mkdir -p build
 	$(SIGNOFF) run signoff/signal_loop.toml -j 2 > build/signal_loop.log 2>&1 & loop=$$!; \
@@ -48,7 +53,7 @@ test: rtl layout
 # adc_dc at ss_cold over five fixed-seed mismatch samples, outside CI
 # signoff hands each sample's statistical models and seed to the command in $SIGNOFF_HEADER. Rows
 # that miss their limit do not stop the table; a sample with no figure fails the target.
-mismatch: rtl layout
+mismatch: rtl extracted
 	-$(SIGNOFF) sim signoff/adc.toml adc_dc --corner ss_cold --samples 5 --out build/mismatch -j $(JOBS)
 	python3 benches/adc_dc.py --table build/mismatch/spec/adc_dc > build/mismatch/max_err_lsb.md; \
 	status=$$?; cat build/mismatch/max_err_lsb.md; exit $$status

@@ -34,6 +34,14 @@ xn3 y yb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp3 y yb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sccore_and
 
+* NOR, whose 1u pull-downs end the summing-node reset quickly
+.subckt sccore_nor a b y VDD VSS
+xn1 y a VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 y b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 y a m VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp2 m b VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends sccore_nor
+
 * OR as NOR and inverter
 .subckt sccore_or a b y VDD VSS
 xn1 yb a VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -111,6 +119,10 @@ xd8 AMPA DL alo alob VDD VSS sccore_and
 xd9 AMPA mid amid amidb VDD VSS sccore_and
 
 * Set B drivers
+* Set B's top switches take the same OR and driver as set A's, so both close one stage after the
+* summing-node reset has let go.
+xbtop AMPB VSS btop VDD VSS sccore_or
+xe0 btop btopd btopn VDD VSS sccore_driver
 xbsmp AMPA ALTA bsmp0 VDD VSS sccore_or
 xbtv AMPAE ALTAE btv VDD VSS sccore_or
 xe1 AMPB bamp bampb VDD VSS sccore_driver
@@ -127,16 +139,17 @@ xapentry ap_a ap_b ap_f INP TAP OUTP ABP AFP atrk atrkb aalt aaltb VDD VSS sccor
 xan SUMN OUTN SMN RFN RFP VCM VCMI an_top an_a an_b an_f atopd atv asmp asmpb arstd arstb aamp aampb
 + ahi ahib alo alob amid amidb VDD VSS sccore_side
 xanentry an_a an_b an_f INN TAN OUTN ABN AFN atrk atrkb aalt aaltb VDD VSS sccore_entry
-xbp SUMP OUTP SMP RFP RFN VCM VCMI bp_top bp_a bp_b bp_f AMPB btv bsmp bsmpb bsmp bsmpb bamp bampb
+xbp SUMP OUTP SMP RFP RFN VCM VCMI bp_top bp_a bp_b bp_f btopd btv bsmp bsmpb bsmp bsmpb bamp bampb
 + bhi bhib blo blob bmid bmidb VDD VSS sccore_side
-xbn SUMN OUTN SMN RFN RFP VCM VCMI bn_top bn_a bn_b bn_f AMPB btv bsmp bsmpb bsmp bsmpb bamp bampb
+xbn SUMN OUTN SMN RFN RFP VCM VCMI bn_top bn_a bn_b bn_f btopd btv bsmp bsmpb bsmp bsmpb bamp bampb
 + bhi bhib blo blob bmid bmidb VDD VSS sccore_side
 
 * Summing-node reset
 * Whenever no set is on the op-amp, its inputs go to VCMI, so no charge from the last residue
-* stays on their parasitics into the next amplify phase.
-xsr1 atop AMPB sbusy VDD VSS sccore_or
-xsr2 sbusy sfree VDD VSS sccore_inverter
+* stays on their parasitics into the next amplify phase. The reset must open before a top switch
+* closes: a top plate that meets the summing node while the reset still holds it loses charge to
+* VCMI, which the drawn array's unequal plate couplings make differential.
+xsr atop btop sfree VDD VSS sccore_nor
 xsrp SUMP sfree VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsrn SUMN sfree VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends sccore

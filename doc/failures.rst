@@ -200,9 +200,22 @@ Step at the major carry with the loops extracted
 ------------------------------------------------
 In the sign-off run of commit c52de74, with ota and sccore extracted, adc_dc gave 3.21, 2.54, 2.54
 and 5.79 LSB at tt, ss_hot, ss_cold and ff_cold against the 2 LSB row. On the schematic it gave
-0.65 to 1.40 LSB. The codes step at the major carry. There FIRST's gain against the reference
-loop's first transfer weighs about 512 codes, and extracted that ratio is off by 0.41% at tt and
-0.76% at ff_cold (first_ratio, met against its own 1% row), which is 2 to 4 codes. The wiring on
-the summing nodes lowers both loops' feedback factors, but not by the same amount in FIRST's and
-the reference loop's configurations. No fix is built yet. The first_ratio row alone can't guard
-this, because 1% is 5 codes at the major carry.
+0.65 to 1.40 LSB. Single conversions at tt with the residues saved showed the cause. Each pass of
+set B of the extracted reference loop came out 1.6 to 3.2 mV high, while set A's passes matched
+the schematic, so the reference loop's pass gain alternated between sets and the signal loop's
+residue no longer followed it. The first pass, which weighs 512 codes, carried 1.7 LSB of that
+error for d = +1 and -0.4 LSB for d = 0, a step of about 2 codes at the major carry.
+
+Set B's top switches took AMPB straight from the clock generator, while the summing-node reset
+ended two gates after it, so for about 1.5 ns set B's top plates met the summing nodes while the
+reset still held them at VCMI. The top plates float between sampling and amplifying, and in the
+drawn array the bottom plates that float with them couple unequally to their neighbours (set B's
+p-side Cb sees 8.9 fF to set A's Cf), so the two top plates stood 8.3 mV apart when the reset took
+charge from them. The schematic has no such coupling, so it showed nothing. A first reading
+blamed FIRST's gain against the reference loop's first transfer, but that ratio only scales the
+whole transfer, which the endpoint fit removes.
+
+Set B's top switches now have the same OR and driver as set A's, and the reset is a single NOR of
+both sets' top phases, so it lets go one gate before either top switch closes. Rerun with the
+drawn cells at tt and ff_cold, the reference passes fall evenly by about 0.9% each, and the first
+pass carries 0.46 to 0.58 LSB for d = +1 against -0.07 LSB for d = 0.

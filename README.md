@@ -35,6 +35,7 @@ last decision against zero completes the 1024 codes.
 | adc_core | circuits/adc_core.sp | both loops, both comparators, ladder, bias and clock generator |
 | sequencer | rtl/sequencer.sv | conversion timing, decisions captured on both edges, code assembly |
 | layout | layout/signal_loop.py | draws ota and sccore from the kit's PCells into build/gds (`make layout`) |
+| extraction | layout/merge_fingers.py | merges the parallel fingers of Magic's extraction into multi-finger devices for simulation (`make extracted`) |
 
 ## Ports of adc_core
 
@@ -120,6 +121,7 @@ means that everything that failed is on the list of open items in signoff/pendin
 | --- | --- |
 | `make` | builds the sequencer for d_cosim and converts the eight DC inputs at tt, printing the codes and the error |
 | `make layout` | draws ota and sccore into build/gds from the kit's PCells |
+| `make extracted` | draws the layout, extracts ota and sccore with `signoff extract` and merges their fingers into build/extracted |
 | `make render` | draws the layout and renders doc/signal_loop_layout.png from it |
 | `make test` | runs the project's own tests (pytest), then `signoff run` on signoff/adc.toml and signoff/signal_loop.toml side by side; CI runs this |
 | `make mismatch` | adc_dc at ss_cold over five fixed-seed mismatch samples, outside CI |
