@@ -74,7 +74,9 @@ bknown known 0 v={(v(valid) > vdd/2) * (abs(v(code9) - vdd/2) > 0.4 * vdd) * (ab
 + * (abs(v(code1) - vdd/2) > 0.4 * vdd) * (abs(v(code0) - vdd/2) > 0.4 * vdd)}
 
 * Solver
-* The sparse KLU solver makes a run of this size about three times faster.
+* The sparse KLU solver makes a run of this size about three times faster. The step is held to
+* 2 ns: with the 5 ns default one run of the extracted converter stopped with 'timestep too small'
+* 58 ns into the supply ramp.
 .option method=gear klu
 .csparam start_us={start_us}
 .csparam back_to_back={back_to_back}
@@ -95,10 +97,10 @@ let window2 = start + 17.9e-6
 let second = start + 10e-6
 let finish = start + 20e-6
 if back_to_back > 0.5
-  tran 5n $&finish uic
+  tran 5n $&finish 0 2n uic
 else
   let stop = read1 + 50e-9
-  tran 5n $&stop uic
+  tran 5n $&stop 0 2n uic
 end
 meas tran strobe1 when v(known)=0.5 rise=1 from=$&window to=$&read1
 meas tran sample1 find v(code) at=$&read1

@@ -219,3 +219,12 @@ Set B's top switches now have the same OR and driver as set A's, and the reset i
 both sets' top phases, so it lets go one gate before either top switch closes. Rerun with the
 drawn cells at tt and ff_cold, the reference passes fall evenly by about 0.9% each, and the first
 pass carries 0.46 to 0.58 LSB for d = +1 against -0.07 LSB for d = 0.
+
+Solver stop in the supply ramp
+------------------------------
+With the drawn cells' fingers merged and the summing-node reset mended, one of the nine tt runs of
+adc_dc in a clean-clone sign-off run stopped with 'timestep too small' 58 ns into the 100 ns
+supply ramp, where no node moved faster than 0.2 V/ns. The same conversion had run through
+before with the cells' devices listed in another order, so the stop came from the solver's path
+and not from the circuit. adc_dc now holds the step to 2 ns. Rerun that way, the stopped
+conversion and five more at the four corners ran to their codes, each in about 13 minutes.

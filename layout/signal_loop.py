@@ -13,16 +13,23 @@ nets run between VSS shields, and switch drives keep to tracks and trunks of the
 
 Run from the project's root:  $PYTHON_EXE layout/signal_loop.py  (or klayout -zz -r).
 """
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KLAYOUT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path.insert(0, KLAYOUT + "/python")
 sys.path.insert(0, KLAYOUT + "/python/pycell4klayout-api/source/python")
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two drawings at once, as the planted faults are built side by side, need their own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="signal_loop_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
