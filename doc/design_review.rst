@@ -208,21 +208,21 @@ and sccore drawn and extracted, recorded in the README.
      - Serious
      - loop_settle now makes the full 250 mV first transfer. The 9u/18u switches add about 0.19 pF
        to the reference loop's load.
-     - ref_err_lsb 0.0017 LSB at ss_cold and 0.014 LSB at ss_hot, read at the phase end
-       (extracted), met against 0.5 LSB. At the slow corners the phase starts up to 26 ns after
+     - ref_err_lsb 0.0011 LSB at ss_cold and 0.011 LSB at ss_hot, read at the phase end
+       (extracted, sign-off run of f7f7026), met against 0.5 LSB. At the slow corners the phase starts up to 26 ns after
        its edge, so the loops have about 224 ns, and the bench reads them there.
    * - R18
      - Eight runs from rest are eight first conversions.
      - Serious
      - adc_dc runs a ninth conversion pair, the lowest input then the highest, and takes power
        over the second.
-     - repeat_err_lsb 0 at tt, ss_hot and ss_cold and 1 at ff_cold (extracted), met within the
+     - repeat_err_lsb 0 at every corner (extracted, sign-off run of f7f7026), met within the
        1 LSB of the bench.
    * - R19
      - The first-transfer rows bound each loop alone.
      - Minor
      - first_ratio_err_pct, the ratio of FIRST's gain to P's.
-     - 0.13 to 0.76%, worst at ff_cold (extracted), met against 1%.
+     - 0.015 to 0.041%, worst at ss_hot (extracted, sign-off run of f7f7026), met against 1%.
    * - R20
      - Switch RC was counted on two units.
      - Minor
@@ -232,4 +232,5 @@ and sccore drawn and extracted, recorded in the README.
      - CI under 40 minutes is not supported.
      - Minor
      - adc_dc runs its nine conversions at once within the cores; the aim is 45 minutes.
-     - 111 minutes for the whole sign-off run on 8 cores with ota and sccore extracted (listed).
+     - 85 minutes for the whole sign-off run of f7f7026 on 8 cores with ota and sccore extracted
+       and their fingers merged, against 111 minutes unmerged (listed).

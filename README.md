@@ -53,51 +53,60 @@ last decision against zero completes the 1024 codes.
 
 The whole converter is signed off in signoff/adc.toml with ota and sccore drawn and simulated
 extracted in every bench, and the other cells as schematics. The drawn cells are also judged on
-their own in signoff/signal_loop.toml. Every figure below comes from the sign-off run of commit
-c52de74 on a clean clone (`.ci/run`), which took 111 minutes on 8 cores. adc.toml ended SIGNOFF
-FAIL on dc_inputs, and signal_loop.toml ended SIGNOFF PASS.
+their own in signoff/signal_loop.toml, on Magic's extraction as it comes. Every figure below comes
+from the sign-off run of commit f7f7026 on a clean clone (`.ci/run`), which took 85 minutes
+on 8 cores. adc.toml ended SIGNOFF OPEN, with only listed items failing, and signal_loop.toml
+ended SIGNOFF PASS.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_inputs_tt | at most 2 LSB | 3.21 | | | | extracted | missed, pending |
-| dc_inputs | at most 2 LSB | 3.21 | 2.54 | 2.54 | 5.79 | extracted | missed, pending |
-| opamp_pm | at least 55 deg | 87.2 | 87.8 | 89.2 | 86.6 | extracted | met |
-| opamp_cm_pm | at least 55 deg | 78.4 | 78.9 | 76.4 | 77.7 | extracted | met |
-| signal_loop_settling | at most 0.5 LSB | 0.0082 | 0.171 | 0.020 | 0.0005 | extracted | met |
-| reference_loop_settling | at most 0.5 LSB | 0.0006 | 0.014 | 0.0017 | 0.0004 | extracted | met |
-| common_mode (project) | at most 20 mV | 5.6 | 1.9 | 6.5 | 13.8 | extracted | met |
-| vcmi (project) | at most 15 mV | 0.46 | 3.7 | 0.94 | 0.15 | extracted | met |
-| first_transfer (project) | at most 2% | 1.08 | 0.90 | 0.62 | 1.43 | extracted | met |
-| first_ratio (project) | at most 1% | 0.41 | 0.16 | 0.13 | 0.76 | extracted | met |
+| dc_inputs_tt | at most 2 LSB | 0.77 | | | | extracted | met |
+| dc_inputs | at most 2 LSB | 0.77 | 1.48 | 0.77 | 1.05 | extracted | met |
+| opamp_pm | at least 55 deg | 85.3 | 85.9 | 87.5 | 84.7 | extracted | met |
+| opamp_cm_pm | at least 55 deg | 79.1 | 79.5 | 77.2 | 78.4 | extracted | met |
+| signal_loop_settling | at most 0.5 LSB | 0.0051 | 0.135 | 0.015 | 0.0006 | extracted | met |
+| reference_loop_settling | at most 0.5 LSB | 0.0001 | 0.011 | 0.0011 | 0.0004 | extracted | met |
+| common_mode (project) | at most 20 mV | 5.7 | 2.1 | 6.5 | 14.0 | extracted | met |
+| vcmi (project) | at most 15 mV | 0.45 | 3.6 | 1.03 | 0.15 | extracted | met |
+| first_transfer (project) | at most 2% | 0.60 | 0.77 | 0.52 | 0.50 | extracted | met |
+| first_ratio (project) | at most 1% | 0.034 | 0.041 | 0.015 | 0.036 | extracted | met |
 | comparator_offset | sigma at most 5 mV | 2.76 (50 samples) | | | | schematic | met |
 | power | at most 1.0 mW | 0.55 | | | | extracted | met |
 | bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 124 | | 93 | | extracted, 20 samples | pending |
-| carry_step (project) | at most 0.2 LSB | | 0.101 | 0.063 | | extracted | met |
-| first_inl (project) | at most 0.5 LSB | 0.032 | 0.339 | 0.045 | 0.045 | extracted | met |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 86 | | 67 | | extracted, 20 samples | pending |
+| carry_step (project) | at most 0.2 LSB | | 0.097 | 0.062 | | extracted | met |
+| first_inl (project) | at most 0.5 LSB | 0.032 | 0.340 | 0.045 | 0.054 | extracted | met |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
 | model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
-Extracted means ota and sccore drawn and extracted, with the other cells as schematics. Each
+Extracted means ota and sccore drawn and extracted, with the other cells as schematics. The op-amp
+offset after storage was 124 and 93 uV in the run of c52de74 on Magic's unmerged netlist. A merged
+device takes one draw of width and length for all its fingers, as the schematic's multi-finger
+devices do, while its threshold and mobility terms scale with the total area either way. Each
 loop_settle figure comes from one run a corner, from rest with the 3 us reset. In
 signal_loop.toml the drawn loop alone reads the same figures at ss_cold.
 
 adc_dc at tt converts the eight DC inputs (differential volts) to these codes, and the lowest then
-the highest input back to back within one code of them (repeat_err_lsb 0, and 1 at ff_cold):
+the highest input back to back within one code of them (repeat_err_lsb 0 at every corner):
 
 | input (V) | -0.492 | -0.3461 | -0.2087 | -0.0702 | +0.0693 | +0.2081 | +0.3472 | +0.492 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| code | 8 | 155 | 295 | 440 | 583 | 728 | 870 | 1016 |
+| code | 6 | 156 | 297 | 440 | 583 | 726 | 869 | 1017 |
 
-The miss in dc_inputs is a step at the major carry. There the ratio of FIRST's gain to the
-reference loop's first transfer weighs about 512 codes. The extracted loops' ratio error of 0.4
-to 0.8% is within its own 1% row, but it is 2 to 4 codes at that carry. On the schematic, in the
-sign-off run of commit ab78b61, the same bench gave 0.65 to 1.40 LSB. The row is listed in
-signoff/pending and not mended yet.
+In the sign-off run of commit c52de74 the extracted converter missed dc_inputs by a step at the
+major carry, 3.21 to 5.79 LSB, against 0.77 to 1.48 LSB now. Set B's top switches closed while
+the summing-node reset still held the summing nodes, which took differential charge from the
+floating top plates of the drawn array. Both sets now close their top switches one gate after the reset lets go
+(doc/failures.rst).
 
-The drawn cells cover 76,308 um2 (ota, 276.0 by 276.5 um) and 122,360 um2 (sccore, 305.1 by
-401.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
+The sign-off simulates Magic's extraction of ota and sccore with each device's parallel fingers
+merged into one multi-finger instance (layout/merge_fingers.py, `make extracted`). signoff checks
+the merged netlist against the schematic and against Magic's capacitance. The devices and every
+wiring capacitor are the same, and a whole-converter conversion runs in about half the time.
+
+The drawn cells cover 76,308 um2 (ota, 276.0 by 276.5 um) and 126,320 um2 (sccore, 311.1 by
+406.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
 image about its axis, so every p net and its n twin see the same wiring, and the high-impedance
 nets run between VSS shields. doc/signal_loop_layout.png shows both cells.
 
