@@ -74,7 +74,7 @@ ended SIGNOFF PASS.
 | power | at most 1.0 mW | 0.55 | | | | extracted | met |
 | bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 86 | | 67 | | extracted, 20 samples | pending |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 81 (-92) | | 66 (-68) | | extracted, 20 samples, mean plus (minus) 3 sigma | pending |
 | carry_step (project) | at most 0.2 LSB | | 0.097 | 0.062 | | extracted | met |
 | first_inl (project) | at most 0.5 LSB | 0.032 | 0.340 | 0.045 | 0.054 | extracted | met |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
