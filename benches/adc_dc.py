@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""adc_dc: eight single conversions and one back-to-back pair at one corner, fitted and printed."""
+"""adc_dc: eight DC inputs in four pairs of conversions back to back from rest at one corner, fitted and printed."""
 
 import contextlib
 import fcntl
@@ -16,6 +16,13 @@ from pathlib import Path
 
 # Eight differential inputs in volts, the outer two 1.6% inside the ends of +-0.5 V
 INPUTS = (-0.492, -0.3461, -0.2087, -0.0702, 0.0693, 0.2081, 0.3472, 0.492)
+
+# Pairs of inputs by number, first after power-up and second
+# Each input is converted once. The second conversions take every other input across the range,
+# and each follows a step of at least 0.28 V, up and down. The first pair, the lowest input then
+# the highest, also measures power over its second conversion, the largest step of all.
+PAIRS = ((1, 8), (7, 4), (3, 6), (5, 2))
+PAIR_FIGURES = ("code1", "known1", "code2", "known2", "cm_dev_mv")
 
 DECK = Path("benches/adc_dc.sp")
 CORE = Path("circuits/adc_core.sp")
@@ -44,9 +51,27 @@ def endpoint_error(inputs, codes):
     return max(abs(code - codes[0] - slope * (x - inputs[0])) for x, code in zip(inputs[1:-1], codes[1:-1]))
 
 
-def repeat_error(codes, first, second):
-    """The larger change of the end codes when they are converted back to back."""
-    return max(abs(first - codes[0]), abs(second - codes[-1]))
+def results(runs):
+    """The command's figures from each pair's figures, keyed by the pair's name as pair_name gives it."""
+    if missing := [pair_name(*pair) for pair in PAIRS if pair_name(*pair) not in runs]:
+        raise RunFailed(f"no figures from run {', '.join(missing)}")
+    codes, seconds = [None] * len(INPUTS), []
+    for first, second in PAIRS:
+        figures = runs[pair_name(first, second)]
+        codes[first - 1], codes[second - 1] = figures["code1"], figures["code2"]
+        seconds.append(second)
+    firsts = sorted(set(range(1, len(INPUTS) + 1)) - set(seconds))
+    seconds.sort()
+    found = {"max_err_lsb": endpoint_error(INPUTS, codes),
+             "first_err_lsb": endpoint_error([INPUTS[k - 1] for k in firsts], [codes[k - 1] for k in firsts]),
+             "second_err_lsb": endpoint_error([INPUTS[k - 1] for k in seconds], [codes[k - 1] for k in seconds]),
+             "cm_dev_mv": max(figures["cm_dev_mv"] for figures in runs.values()),
+             "power_mw": runs[pair_name(*PAIRS[0])]["power_mw"]}
+    return found | {f"code{number}": code for number, code in enumerate(codes, 1)}
+
+
+def pair_name(first, second):
+    return f"input{first}_{second}"
 
 
 def read_run(name, text, wanted):
@@ -179,12 +204,12 @@ def main():
     if not 1 <= limit <= cores:
         raise RunFailed(f"ADC_DC_PROCESSES = {limit}, but it takes 1 to {cores}")
 
-    # The back-to-back run is the longest, so it starts first.
-    runs = {"back_to_back": ({"input": INPUTS[0], "second_input": INPUTS[-1], "back_to_back": 1},
-                             f"{INPUTS[0]:+g} V then {INPUTS[-1]:+g} V back to back",
-                             ("code1", "known1", "code2", "known2", "power_mw"))}
-    for number, volts in enumerate(INPUTS, 1):
-        runs[f"input{number}"] = ({"input": volts, "back_to_back": 0}, f"{volts:+g} V", ("code1", "known1"))
+    # The pair that measures power runs longest, so it starts first.
+    runs = {}
+    for number, (first, second) in enumerate(PAIRS):
+        parameters = {"input": INPUTS[first - 1], "second_input": INPUTS[second - 1], "power": int(number == 0)}
+        title = f"{INPUTS[first - 1]:+g} V then {INPUTS[second - 1]:+g} V"
+        runs[pair_name(first, second)] = (parameters, title, PAIR_FIGURES + ("power_mw",) * (number == 0))
     for name, (parameters, title, _) in runs.items():
         write_run(out / name, name, title, parameters, root)
 
@@ -220,12 +245,7 @@ def main():
     if failures:
         raise RunFailed("; ".join(failures) + f" (logs in {out})")
 
-    codes = [figures[f"input{number}"]["code1"] for number in range(1, len(INPUTS) + 1)]
-    pair = figures["back_to_back"]
-    results = {"max_err_lsb": endpoint_error(INPUTS, codes), "power_mw": pair["power_mw"]}
-    results |= {f"code{number}": code for number, code in enumerate(codes, 1)}
-    results["repeat_err_lsb"] = repeat_error(codes, pair["code1"], pair["code2"])
-    for name, value in results.items():
+    for name, value in results(figures).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,12 +1,13 @@
-adc_dc: one conversion of the whole converter from rest, or the lowest input then the highest
-* benches/adc_dc.py runs this deck once for each input, behind the corner's models, the cells and
-* circuits/adc_core.sp, and sets the parameters below.
+adc_dc: two conversions of the whole converter back to back from rest
+* benches/adc_dc.py runs this deck for each pair of inputs, behind the corner's models, the cells
+* and circuits/adc_core.sp, and sets the parameters below.
 
 * Run
-* input is the differential input in volts. back_to_back=1 converts input, then second_input in
-* the next conversion, and measures the supply power over that second conversion. The reset is
-* released at the first rising clock edge after reset_us, so it is held at least that long.
-.param vdd=1.2 reset_us=3 input=-0.492 second_input=0.492 back_to_back=0
+* input is the differential input in volts of the first conversion after power-up and
+* second_input that of the next. power=1 runs the second conversion to its end and measures the
+* supply power over it. The reset is released at the first rising clock edge after reset_us, so it
+* is held at least that long.
+.param vdd=1.2 reset_us=3 input=-0.492 second_input=0.492 power=0
 .param start_us='ceil(2 * reset_us) / 2'
 
 * Supplies and references
@@ -73,22 +74,27 @@ bknown known 0 v={(v(valid) > vdd/2) * (abs(v(code9) - vdd/2) > 0.4 * vdd) * (ab
 + * (abs(v(code4) - vdd/2) > 0.4 * vdd) * (abs(v(code3) - vdd/2) > 0.4 * vdd) * (abs(v(code2) - vdd/2) > 0.4 * vdd)
 + * (abs(v(code1) - vdd/2) > 0.4 * vdd) * (abs(v(code0) - vdd/2) > 0.4 * vdd)}
 
+* Output common modes
+* The larger deviation of the two op-amps' output common modes from VCM
+bcommon common 0 v={max(abs((v(xadc.soutp) + v(xadc.soutn))/2 - v(vcm)),
++ abs((v(xadc.routp) + v(xadc.routn))/2 - v(vcm)))}
+
 * Solver
 * The sparse KLU solver makes a run of this size about three times faster. The step is held to
 * 2 ns: with the 5 ns default one run of the extracted converter stopped with 'timestep too small'
 * 58 ns into the supply ramp.
 .option method=gear klu
 .csparam start_us={start_us}
-.csparam back_to_back={back_to_back}
+.csparam power={power}
 .csparam supply={vdd}
 
-* Codes and power
+* Codes, common mode and power
 * Each code is read 250 ns into its valid strobe, because a reading at the strobe's own edge
 * interpolates between the old and the new code. A missing strobe leaves its measure undefined,
-* and the line that prints the code then fails. The single run ends 50 ns after its reading, the
-* back-to-back run at the end of its second conversion.
+* and the line that prints the code then fails. The run ends 50 ns after the second reading, or
+* at the end of the second conversion where it measures power.
 .control
-save v(code) v(known) i(vdd)
+save v(code) v(known) v(common) i(vdd)
 let start = start_us * 1e-6
 let read1 = start + 8.25e-6
 let read2 = start + 18.25e-6
@@ -96,27 +102,47 @@ let window = start + 7.9e-6
 let window2 = start + 17.9e-6
 let second = start + 10e-6
 let finish = start + 20e-6
-if back_to_back > 0.5
+if power > 0.5
   tran 5n $&finish 0 2n uic
 else
-  let stop = read1 + 50e-9
+  let stop = read2 + 50e-9
   tran 5n $&stop 0 2n uic
 end
 meas tran strobe1 when v(known)=0.5 rise=1 from=$&window to=$&read1
 meas tran sample1 find v(code) at=$&read1
 meas tran rail1 find v(known) at=$&read1
+meas tran strobe2 when v(known)=0.5 rise=1 from=$&window2 to=$&read2
+meas tran sample2 find v(code) at=$&read2
+meas tran rail2 find v(known) at=$&read2
 let code1 = sample1 + 0 * strobe1
 let known1 = rail1
-print code1 known1
-if back_to_back > 0.5
-  meas tran strobe2 when v(known)=0.5 rise=1 from=$&window2 to=$&read2
-  meas tran sample2 find v(code) at=$&read2
-  meas tran rail2 find v(known) at=$&read2
+let code2 = sample2 + 0 * strobe2
+let known2 = rail2
+print code1 known1 code2 known2
+
+* Common mode at the end of each half period from FIRST (half period 20) to the one whose
+* residue takes the last decision (29), in both conversions, 0.5 ns before the clock edge
+let common_worst = 0
+let conversion = 0
+while conversion < 2
+  let half = 20
+  while half < 30
+    let common_at = start + conversion * 10e-6 + (half + 1) * 0.25e-6 - 0.5e-9
+    meas tran common_reading find v(common) at=$&common_at
+    if common_reading > common_worst
+      let common_worst = common_reading
+    end
+    let half = half + 1
+  end
+  let conversion = conversion + 1
+end
+let cm_dev_mv = 1000 * common_worst
+print cm_dev_mv
+
+if power > 0.5
   meas tran supply_current avg i(vdd) from=$&second to=$&finish
-  let code2 = sample2 + 0 * strobe2
-  let known2 = rail2
   let power_mw = -supply_current * supply * 1000
-  print code2 known2 power_mw
+  print power_mw
 end
 .endc
 .end
