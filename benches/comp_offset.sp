@@ -4,11 +4,9 @@ comp_offset: input-referred offset of the comparator, found by a search over the
 .param vcm={vdd/2}
 
 * supply and bias
+* The bias cell gives the comparator its 5 uA on ICMP1 and VCMI with its own buffer and decoupling.
 vsupply vdd 0 {vdd}
-isink vdd ibias 5u
-vlevel level 0 0.3
-rlevel level vcmi 1k
-clevel vcmi 0 2p
+xbias vdd 0 spare1 spare2 ibias spare3 vcmi bias
 
 * residue from the signal op-amp
 vresp resp 0 {vcm + vin/2}
@@ -38,6 +36,10 @@ cload out 0 10f
 
 .control
 save out vdd
+* Each run starts from its operating point. ngspice falls back on a transient from rest where
+* Newton, gmin and source stepping fail, and 266 ns is too short for the bias cell to start, so
+* the fallback is turned off: the bias cell must start in the DC solution itself.
+optran 1 1 1 0 10u 0
 * search window of +-50 mV around the threshold, 10 halvings to 0.1 mV
 let low = 0.075
 let high = 0.175

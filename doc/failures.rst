@@ -228,3 +228,13 @@ supply ramp, where no node moved faster than 0.2 V/ns. The same conversion had r
 before with the cells' devices listed in another order, so the stop came from the solver's path
 and not from the circuit. adc_dc now holds the step to 2 ns. Rerun that way, the stopped
 conversion and five more at the four corners ran to their codes, each in about 13 minutes.
+
+Gain curve found one point only in a transient
+----------------------------------------------
+gain_curve sweeps three op-amps in DC followers at once. At tt one point near zero output did
+not converge from the point before it, nor in gmin and source stepping, and ngspice silently
+took the state at the end of a 10 us transient in its place. Once the block benches take their
+bias from the bias cell and that fallback is turned off, the same sweep stopped at tt. Each
+follower is now swept alone with the other two at rest, and a point may take 1000 Newton
+iterations (itl2) before the solver starts over. The sweep then converges at tt and ss_cold
+with no fallback, and the figures at tt are those of the old run within 0.001 LSB.
