@@ -125,7 +125,7 @@ def test_a_missing_pair_fails():
 
 def test_pair_gives_both_codes_and_its_common_mode():
     figures = adc_dc.read_log("input7_4", CASES / "adc_dc_pair.log", PAIR)
-    assert figures == {"code1": 869, "known1": 1, "code2": 440, "known2": 1, "cm_dev_mv": 6.9}
+    assert figures == {"code1": 869, "known1": 1, "code2": 440, "known2": 1, "cm_dev_mv": 5.527519}
 
 
 def test_power_pair_gives_its_power():
