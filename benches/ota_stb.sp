@@ -250,10 +250,8 @@ save g_op g_on error vsupply#branch spv_cmi
 * ngspice falls back on a transient from rest when Newton, gmin and source stepping all fail, and
 * reports that state as the operating point. The fallback is turned off, so the bias cells must
 * start in the DC solution itself, and a point that does not converge is an error that voids the
-* run. The same holds for the AC analysis's own operating point and each point of the DC sweeps,
-* where a point may take up to 1000 Newton iterations from the one before (50 by default).
+* run. The same holds for the AC analysis's own operating point and each point of the DC sweeps.
 optran 1 1 1 0 10u 0
-option itl2=1000
 
 * supply current of one op-amp with its bias cell, and what that cell gives
 op
