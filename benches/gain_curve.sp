@@ -48,7 +48,7 @@ save targetlow targetmid targethigh lowerror miderror higherror
 * takes that state as the operating point. The fallback is turned off, so the bias cells must
 * start in the DC solution itself, and a point that does not converge voids the run.
 optran 1 1 1 0 10u 0
-option itl2=1000
+option itl2=1000 gmin=1e-10
 
 * levels on the two sides of the carry, for either sign of comparator offset
 let up_plus = 0.25 + 2*offset
@@ -58,7 +58,9 @@ let down_minus = -0.25 - 2*offset
 
 * Each follower is swept alone while the other two rest at zero, and a point may take up to 1000
 * Newton iterations from the one before (50 by default). Near zero at tt the solver otherwise
-* loses a point and restarts from scratch, which it used to finish only in a transient.
+* loses a point and restarts from scratch, which it used to finish only in a transient. At ff,
+* 1.08 V, 85 C it needs a junction conductance of 1e-10 S (gmin) as well, which moves first_inl by
+* up to 0.003 LSB and carry_step by under 0.001 LSB at the four corners.
 * For each: the input needed at each output with the offset removed, the relative errors at the
 * carry levels, and FIRST's input against its output with its endpoint fit over +-0.984 of full
 * scale.

@@ -235,6 +235,7 @@ gain_curve sweeps three op-amps in DC followers at once. At tt one point near ze
 not converge from the point before it, nor in gmin and source stepping, and ngspice silently
 took the state at the end of a 10 us transient in its place. Once the block benches take their
 bias from the bias cell and that fallback is turned off, the same sweep stopped at tt. Each
-follower is now swept alone with the other two at rest, and a point may take 1000 Newton
-iterations (itl2) before the solver starts over. The sweep then converges at tt and ss_cold
-with no fallback, and the figures at tt are those of the old run within 0.001 LSB.
+follower is now swept alone with the other two at rest, a point may take 1000 Newton
+iterations (itl2) before the solver starts over, and a junction conductance of 1e-10 S (gmin)
+carries the sweep at ff, 1.08 V, 85 C. The sweep then converges at the four corners and that
+crossing with no fallback, and the figures move by at most 0.003 LSB.
