@@ -238,4 +238,4 @@ bias from the bias cell and that fallback is turned off, the same sweep stopped 
 follower is now swept alone with the other two at rest, a point may take 1000 Newton
 iterations (itl2) before the solver starts over, and a junction conductance of 1e-10 S (gmin)
 carries the sweep at ff, 1.08 V, 85 C. The sweep then converges at the four corners and that
-crossing with no fallback, and the figures move by at most 0.003 LSB.
+crossing with no fallback, and gmin moves the figures by at most 0.003 LSB.
