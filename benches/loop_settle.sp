@@ -1,11 +1,15 @@
-loop_settle: both loops from power-up, settling, common mode, VCMI and first transfers
+loop_settle: both loops from power-up, settling, common mode, VCMI, first transfers and passes
+.include ../circuits/comparator.sp
+.include ../circuits/ladder.sp
 
 * Supplies and references
 * The run starts from rest with the supply ramping in 100 ns, as at power-up. Reset is held for
 * reset_us, the start-up time, then the product's conversion follows: ten periods of TRACK with
 * offset storage in periods 1 to 8, FIRST in period 10 high, and the measured half period in
-* period 10 low, which is stretched by 1 us to give the final values. Every other reading falls
-* before the clock edge that the stretch removes, so up to then the run is an unstretched one.
+* period 10 low, which is stretched by 1 us to give the final values. Every other reading of that
+* half falls before the clock edge that the stretch removes, so up to then the run is an unstretched
+* one. Two ordinary half periods follow the stretch, so that both capacitor sets of both loops
+* make one ordinary pass.
 .param vdd=1.2 reset_us=3 stretch=1u
 .param start={reset_us*1e-6}
 .csparam start={reset_us*1e-6}
@@ -41,7 +45,7 @@ rhighn highnsource highn 100
 chighn highn 0 20p
 
 * Clock
-* A gate holds the clock low from period 10 low for stretch more.
+* A gate holds the clock low from period 10 low for stretch more, and the clock then runs on.
 vpulse pulse 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 vgate gate 0 pwl(0 1 {start+5.4u} 1 {start+5.401u} 0 {start+5.5u+stretch-1n} 0 {start+5.5u+stretch} 1)
 bclock clocksource 0 v={v(pulse) * v(gate)}
@@ -53,21 +57,29 @@ vtrack tracksource 0 pwl(0 {vdd} {start+5.001u} {vdd} {start+5.002u} 0)
 vaz azsource 0 pwl(0 0 {start+0.501u} 0 {start+0.502u} {vdd} {start+4.501u} {vdd} {start+4.502u} 0)
 vfirst firstsource 0 pwl(0 0 {start+5.001u} 0 {start+5.002u} {vdd} {start+5.251u} {vdd} {start+5.252u} 0)
 vconv convsource 0 pwl(0 0 {start+5.251u} 0 {start+5.252u} {vdd})
-* d1 = +1 from the latch after FIRST
-vhigh highsource 0 pwl(0 0 {start+5.255u} 0 {start+5.256u} {vdd})
+* Decisions
+* The comparators decide but their outputs are not used. Each decision is set 5 ns after its edge,
+* while the next amplify phase is still off. The main loop takes d = +1, -1, 0 in its three
+* passes and its twin d = 0, +1, 0, which keeps every residue within the input range.
+vhigh highsource 0 pwl(0 0 {start+5.255u} 0 {start+5.256u} {vdd} {start+5.505u+stretch} {vdd}
++ {start+5.506u+stretch} 0)
+vlow lowsource 0 pwl(0 0 {start+5.505u+stretch} 0 {start+5.506u+stretch} {vdd}
++ {start+5.755u+stretch} {vdd} {start+5.756u+stretch} 0)
+vtwinhigh twinhighsource 0 pwl(0 0 {start+5.505u+stretch} 0 {start+5.506u+stretch} {vdd}
++ {start+5.755u+stretch} {vdd} {start+5.756u+stretch} 0)
 rtrack tracksource track 100
 raz azsource az 100
 rfirst firstsource first 100
 rconv convsource conv 100
 rhigh highsource high 100
-rlow low 0 100
+rlow lowsource low 100
+rtwinhigh twinhighsource twinhigh 100
+rtwinlow twinlow 0 100
 rzero zero 0 100
 
-* Both loops as in adc_core, with the comparators' input capacitors as load and adc_core's wire
-* loads between the cells
-xbias vdd 0 ibsig ibref ibspare1 ibspare2 vcmi bias
-rspare1 ibspare1 0 40k
-rspare2 ibspare2 0 40k
+* Both loops as in adc_core, with both comparators, the ladder and adc_core's wire loads
+xbias vdd 0 ibsig ibref ibhigh iblow vcmi bias
+xladder vdd 0 vrefp vrefn zero thp thn ladder
 xclock clk track first conv zero ck1 ck2 hc hce hf hfe lc lce ln lne lf lfe trk trke ctrk cpre clat vdd 0 clkgen
 xsigamp vdd 0 ssumn ssump soutp soutn vcm ibsig az ck1 ck2 ota
 xsigcore ssump ssumn soutp soutn vinp vinn vinp vinn soutp soutn routp routn soutp soutn vcm vcm vcm vcmi
@@ -75,8 +87,10 @@ xsigcore ssump ssumn soutp soutn vinp vinn vinp vinn soutp soutn routp routn sou
 xrefamp vdd 0 rsumn rsump routp routn vcm ibref az ck1 ck2 ota
 xrefcore rsump rsumn routp routn vrefp vrefn vcm vcm vcm vcm vcm vcm vcm vcm routp routn vcm vcmi
 + ln lne lf lfe hc hce trk trke 0 0 vdd 0 sccore
-cloadp soutp 0 200f
-cloadn soutn 0 200f
+xhigh vdd 0 soutp soutn thp thn vcmi ibhigh ctrk cpre clat dhigh comparator
+xlow vdd 0 soutn soutp thp thn vcmi iblow ctrk cpre clat dlow comparator
+cdhigh dhigh 0 10f
+cdlow dlow 0 10f
 cw1 ssump 0 10f
 cw2 ssumn 0 10f
 cw3 rsump 0 10f
@@ -85,6 +99,24 @@ cw5 soutp 0 40f
 cw6 soutn 0 40f
 cw7 routp 0 80f
 cw8 routn 0 80f
+
+* Twin of the signal loop
+* The same input with d = 0 in the first pass, from the same reference loop, with comparators of
+* its own on the same ladder. A bias cell of its own feeds it as the main bias cell feeds the signal
+* loop and its comparators, so neither twin loads the other's VCMI.
+xbiastwin vdd 0 ibtwin ibspare1 ibtwinhigh ibtwinlow vcmitwin bias
+rspare1 ibspare1 0 40k
+xtwinamp vdd 0 tsumn tsump toutp toutn vcm ibtwin az ck1 ck2 ota
+xtwincore tsump tsumn toutp toutn vinp vinn vinp vinn toutp toutn routp routn toutp toutn vcm vcm vcm vcmitwin
++ hc hce hf hfe lc lce trk trke twinhigh twinlow vdd 0 sccore
+xtwinhigh vdd 0 toutp toutn thp thn vcmitwin ibtwinhigh ctrk cpre clat dtwinhigh comparator
+xtwinlow vdd 0 toutn toutp thp thn vcmitwin ibtwinlow ctrk cpre clat dtwinlow comparator
+cdtwinhigh dtwinhigh 0 10f
+cdtwinlow dtwinlow 0 10f
+cw17 tsump 0 10f
+cw18 tsumn 0 10f
+cw19 toutp 0 40f
+cw20 toutn 0 40f
 
 * Signal loops for the end points
 * Their own bias cell feeds them. They decide d = 0 and never take the reference, which FIRST does
@@ -129,6 +161,7 @@ rterm lcdelayed 0 1k
 
 * Observed quantities
 bsignal signal 0 v={v(soutp) - v(soutn)}
+btwin twin 0 v={v(toutp) - v(toutn)}
 breference reference 0 v={v(routp) - v(routn)}
 binput input 0 v={v(vinp) - v(vinn)}
 bplus plus 0 v={v(poutp) - v(poutn)}
@@ -146,9 +179,10 @@ bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 * small' 17 ns after a clock edge, where the clock generator's delay lines cross their inverters'
 * thresholds.
 .option method=gear klu
-.save v(signal) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
+.save v(signal) v(twin) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
+.save v(ctrk) v(xsigcore.atv) v(xsigcore.btv)
 .save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev) v(lc) v(vdd)
-.tran 5n {start+5.5u+stretch-2n} 0 0.5n uic
+.tran 5n {start+6u+stretch-0.2n} 0 0.5n uic
 
 .control
 run
@@ -202,6 +236,20 @@ meas tran full_scale find v(full) at=$&long_end
 meas tran cm_signal_long find v(sigcm) at=$&long_end
 meas tran cm_reference_long find v(refcm) at=$&long_end
 
+* Residue switches against the sampling set's top plates
+* The comparators' residue switches must open after the top plates of the set that samples the
+* residue, here set B at the end of FIRST and set A at the end of the first pass.
+let first_edge_from = start + 5.25e-6 - 1e-9
+let pass_edge_from = start + 5.5e-6 + stretch - 1e-9
+meas tran top_first when v(xsigcore.btv)=$&vdd_half fall=1 from=$&first_edge_from
+meas tran release_first when v(ctrk)=$&vdd_half fall=1 from=$&first_edge_from
+meas tran top_pass when v(xsigcore.atv)=$&vdd_half fall=1 from=$&pass_edge_from
+meas tran release_pass when v(ctrk)=$&vdd_half fall=1 from=$&pass_edge_from
+let release_gap = vector(2)
+let release_gap[0] = release_first - top_first
+let release_gap[1] = release_pass - top_pass
+let release_after_top_ns = 1e9 * vecmin(release_gap)
+
 * Figures
 let lsb = 1/1024
 let settle_ns = 1e9*(read_at - phase_start)
@@ -241,7 +289,108 @@ let reference_gain_pct = 100 * reference_gain
 let first_gain_pct = 100 * gain[0]
 let plus_gain_pct = 100 * gain[1]
 let minus_gain_pct = 100 * gain[2]
+print release_after_top_ns
 print sig_err_lsb ref_err_lsb settle_ns sig_residue_mv ref_residue_mv out_cm_mv vcmi_dev_mv
 print first_transfer_err_pct first_ratio_err_pct reference_gain_pct first_gain_pct plus_gain_pct minus_gain_pct
+
+* Passes
+* Each residue is read 0.5 ns before the edge that ends its half period, where the next set
+* samples it, and the stretched half also at its own ordinary edge. The first and third passes
+* run on the signal loop's set B, the second on its set A. The reference loop's next passes run
+* on its set B and then its set A.
+let at_edge = vector(4)
+let at_edge[0] = start + 5.25e-6 - 0.5e-9
+let at_edge[1] = start + 5.5e-6 - 0.5e-9
+let at_edge[2] = start + 5.75e-6 + stretch - 0.5e-9
+let at_edge[3] = start + 6e-6 + stretch - 0.5e-9
+let stretch_end = start + 5.5e-6 + stretch - 0.5e-9
+let main_res = vector(4)
+let twin_res = vector(4)
+let refer_res = vector(4)
+let read_time = at_edge[0]
+meas tran main_read0 find v(signal) at=$&read_time
+meas tran twin_read0 find v(twin) at=$&read_time
+meas tran refer_read0 find v(reference) at=$&read_time
+let main_res[0] = main_read0
+let twin_res[0] = twin_read0
+let refer_res[0] = refer_read0
+let read_time = at_edge[1]
+meas tran main_read1 find v(signal) at=$&read_time
+meas tran twin_read1 find v(twin) at=$&read_time
+meas tran refer_read1 find v(reference) at=$&read_time
+let main_res[1] = main_read1
+let twin_res[1] = twin_read1
+let refer_res[1] = refer_read1
+let read_time = at_edge[2]
+meas tran main_read2 find v(signal) at=$&read_time
+meas tran twin_read2 find v(twin) at=$&read_time
+meas tran refer_read2 find v(reference) at=$&read_time
+let main_res[2] = main_read2
+let twin_res[2] = twin_read2
+let refer_res[2] = refer_read2
+let read_time = at_edge[3]
+meas tran main_read3 find v(signal) at=$&read_time
+meas tran twin_read3 find v(twin) at=$&read_time
+meas tran refer_read3 find v(reference) at=$&read_time
+let main_res[3] = main_read3
+let twin_res[3] = twin_read3
+let refer_res[3] = refer_read3
+meas tran main_sampled find v(signal) at=$&stretch_end
+meas tran twin_sampled find v(twin) at=$&stretch_end
+meas tran refer_sampled find v(reference) at=$&stretch_end
+
+* The reference loop's pass gain on each set, P2/P1 on set B and P3/P2 on set A. P1 is the
+* first transfer as the stretch leaves it, which is what set B samples.
+let gain_b = refer_res[2] / refer_sampled
+let gain_a = refer_res[3] / refer_res[2]
+
+* Each signal residue against twice that gain on the same set times its own last residue less
+* its decision times the reference it took. An error e after pass k is e/2^k at the input.
+let main_error = vector(3)
+let main_error[0] = main_res[1] - 2*gain_b*(main_res[0] - refer_res[1])
+let main_error[1] = main_res[2] - 2*gain_a*(main_sampled + refer_res[2])
+let main_error[2] = main_res[3] - 2*gain_b*main_res[2]
+let twin_error = vector(3)
+let twin_error[0] = twin_res[1] - 2*gain_b*twin_res[0]
+let twin_error[1] = twin_res[2] - 2*gain_a*(twin_sampled - refer_res[2])
+let twin_error[2] = twin_res[3] - 2*gain_b*twin_res[2]
+let weight = vector(3)
+let weight[0] = 1/2
+let weight[1] = 1/4
+let weight[2] = 1/8
+
+* The reference loop's own pass against half the signal loop's gain with d = 0 on the same set,
+* which the twin's first pass gives on set B. An error e on P1 counts as e at the input, as it
+* enters the first pass twice. Set A of the reference loop is judged through the signal loop's
+* second pass, which takes its gain.
+let signal_gain_b = twin_res[1] / twin_res[0]
+let refer_error = refer_res[2] - signal_gain_b/2*refer_sampled
+let pass_error = vector(3)
+let pass_error[0] = vecmax(abs(main_error*weight))
+let pass_error[1] = vecmax(abs(twin_error*weight))
+let pass_error[2] = abs(refer_error)
+let pass_err_lsb = vecmax(pass_error) / lsb
+
+* Step at the first decision
+* The twins' first residues should differ by twice the difference of their FIRST outputs and by
+* 2 P2 = 2 gain_b P1, which the later passes count as 256 codes. What is left is the DNL there.
+let pass_step_signed_lsb = (twin_error[0] - main_error[0]) / 2 / lsb
+let pass_step_lsb = abs(pass_step_signed_lsb)
+let first_change = (twin_res[1] - main_res[1]) - signal_gain_b*(twin_res[0] - main_res[0])
+let first_weight = first_change / refer_res[1] / (2*gain_b)
+let reference_b_pct = 100 * gain_b
+let reference_a_pct = 100 * gain_a
+let signal_b_pct = 100 * signal_gain_b / 2
+let main_pass1_lsb = main_error[0]*weight[0] / lsb
+let main_pass2_lsb = main_error[1]*weight[1] / lsb
+let main_pass3_lsb = main_error[2]*weight[2] / lsb
+let twin_pass1_lsb = twin_error[0]*weight[0] / lsb
+let twin_pass2_lsb = twin_error[1]*weight[1] / lsb
+let twin_pass3_lsb = twin_error[2]*weight[2] / lsb
+let reference_b_lsb = refer_error / lsb
+print pass_step_lsb pass_step_signed_lsb pass_err_lsb first_weight
+print reference_b_pct reference_a_pct signal_b_pct
+print main_pass1_lsb main_pass2_lsb main_pass3_lsb twin_pass1_lsb twin_pass2_lsb twin_pass3_lsb
+print reference_b_lsb
 .endc
 .end
