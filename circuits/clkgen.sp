@@ -85,7 +85,12 @@ xw5 c0 active cg VDD VSS clkgen_and
 * Delays
 * rppd into cap_cmim gives corner spread of the kit's sheet resistance and MIM density only
 * (about 10% each), where an inverter chain of this length would drift with every transistor.
-* The taps are 2.5, 6, 15 and 16 ns after each edge of cg, which drives the resistors directly.
+* The taps are 1, 2.5, 6, 15 and 16 ns after each edge of cg, which drives the resistors directly.
+xd1r cg d1b VSS rppd w=0.5u l=6u
+xd1c d1b VSS cap_cmim w=17.3u l=17.3u
+xd1d d1b d1c VDD VSS clkgen_inverter
+xd1e d1c c1 VDD VSS clkgen_inverter
+
 xd2r cg d2b VSS rppd w=0.5u l=15.5u
 xd2c d2b VSS cap_cmim w=17.3u l=17.3u
 xd2d d2b d2c VDD VSS clkgen_inverter
@@ -155,10 +160,15 @@ xt4 trd trk VDD VSS clkgen_driver
 xt5 tra trk trke VDD VSS clkgen_and
 
 * Comparator timing
-* The far side leaves the residue at the edge, the latch fires at 2.5 ns, the input capacitors
-* reset from 6 to 15 ns, and the far side returns to the residue at 16 ns, after the reset opens.
+* The far side leaves the residue at 1 ns, the latch fires at 2.5 ns, the input capacitors reset
+* from 6 to 15 ns, and the far side returns to the residue at 16 ns, after the reset opens.
 * Outside the conversion window every tap is low, so the comparators track with the latch reset.
-xct cg c16 ctrkx VDD VSS clkgen_xor
+* The residue switches leave their channel charge on the signal loop's residue only. Taken from
+* the edge itself, they opened a few gates after it, ahead of the sampling set's top plates, which
+* follow the early phases through two more gates and sccore's OR, so that set took the charge. At
+* 1 ns they open after those plates (0.7 ns after them in loop_settle at tt) and before the
+* amplify phase ends at 2.5 ns.
+xct c1 c16 ctrkx VDD VSS clkgen_xor
 xcto ctrkx ctrk VDD VSS clkgen_driver
 xcl c25 c16 clatx VDD VSS clkgen_xor
 xclb clatx clatb VDD VSS clkgen_inverter
