@@ -101,13 +101,21 @@ cw7 routp 0 80f
 cw8 routn 0 80f
 
 * Twin of the signal loop
-* The same input with d = 0 in the first pass, from the same reference loop, with comparators of
-* its own on the same ladder. A bias cell of its own feeds it as the main bias cell feeds the signal
-* loop and its comparators, so neither twin loads the other's VCMI.
-xbiastwin vdd 0 ibtwin ibspare1 ibtwinhigh ibtwinlow vcmitwin bias
-rspare1 ibspare1 0 40k
+* The same input with d = 0 in the first pass, with comparators of its own on the same ladder and
+* a reference loop of its own. A reference loop's pass gain moves with the signal loops that it
+* drives (0.04% at tt with both twins on one), so each twin drives its own, loaded as in a
+* conversion with its decisions. A bias cell of its own feeds the twin as the main bias cell feeds
+* the main loops, so neither side loads the other's VCMI.
+xbiastwin vdd 0 ibtwin ibsecond ibtwinhigh ibtwinlow vcmitwin bias
+xsecondamp vdd 0 qsumn qsump qoutp qoutn vcm ibsecond az ck1 ck2 ota
+xsecondcore qsump qsumn qoutp qoutn vrefp vrefn vcm vcm vcm vcm vcm vcm vcm vcm qoutp qoutn vcm vcmitwin
++ ln lne lf lfe hc hce trk trke 0 0 vdd 0 sccore
+cw21 qsump 0 10f
+cw22 qsumn 0 10f
+cw23 qoutp 0 80f
+cw24 qoutn 0 80f
 xtwinamp vdd 0 tsumn tsump toutp toutn vcm ibtwin az ck1 ck2 ota
-xtwincore tsump tsumn toutp toutn vinp vinn vinp vinn toutp toutn routp routn toutp toutn vcm vcm vcm vcmitwin
+xtwincore tsump tsumn toutp toutn vinp vinn vinp vinn toutp toutn qoutp qoutn toutp toutn vcm vcm vcm vcmitwin
 + hc hce hf hfe lc lce trk trke twinhigh twinlow vdd 0 sccore
 xtwinhigh vdd 0 toutp toutn thp thn vcmitwin ibtwinhigh ctrk cpre clat dtwinhigh comparator
 xtwinlow vdd 0 toutn toutp thp thn vcmitwin ibtwinlow ctrk cpre clat dtwinlow comparator
@@ -163,6 +171,7 @@ rterm lcdelayed 0 1k
 bsignal signal 0 v={v(soutp) - v(soutn)}
 btwin twin 0 v={v(toutp) - v(toutn)}
 breference reference 0 v={v(routp) - v(routn)}
+bsecond second 0 v={v(qoutp) - v(qoutn)}
 binput input 0 v={v(vinp) - v(vinn)}
 bplus plus 0 v={v(poutp) - v(poutn)}
 bplusin plusin 0 v={v(highp) - v(highn)}
@@ -179,7 +188,7 @@ bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 * small' 17 ns after a clock edge, where the clock generator's delay lines cross their inverters'
 * thresholds.
 .option method=gear klu
-.save v(signal) v(twin) v(reference) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
+.save v(signal) v(twin) v(reference) v(second) v(lcdelayed) v(input) v(plus) v(plusin) v(minus) v(full)
 .save v(ctrk) v(xsigcore.atv) v(xsigcore.btv)
 .save v(sigcm) v(refcm) v(pluscm) v(minuscm) v(vcmidev) v(vcmienddev) v(lc) v(vdd)
 .tran 5n {start+6u+stretch-0.2n} 0 0.5n uic
@@ -307,77 +316,95 @@ let stretch_end = start + 5.5e-6 + stretch - 0.5e-9
 let main_res = vector(4)
 let twin_res = vector(4)
 let refer_res = vector(4)
+let second_res = vector(4)
 let read_time = at_edge[0]
 meas tran main_read0 find v(signal) at=$&read_time
 meas tran twin_read0 find v(twin) at=$&read_time
 meas tran refer_read0 find v(reference) at=$&read_time
+meas tran second_read0 find v(second) at=$&read_time
 let main_res[0] = main_read0
 let twin_res[0] = twin_read0
 let refer_res[0] = refer_read0
+let second_res[0] = second_read0
 let read_time = at_edge[1]
 meas tran main_read1 find v(signal) at=$&read_time
 meas tran twin_read1 find v(twin) at=$&read_time
 meas tran refer_read1 find v(reference) at=$&read_time
+meas tran second_read1 find v(second) at=$&read_time
 let main_res[1] = main_read1
 let twin_res[1] = twin_read1
 let refer_res[1] = refer_read1
+let second_res[1] = second_read1
 let read_time = at_edge[2]
 meas tran main_read2 find v(signal) at=$&read_time
 meas tran twin_read2 find v(twin) at=$&read_time
 meas tran refer_read2 find v(reference) at=$&read_time
+meas tran second_read2 find v(second) at=$&read_time
 let main_res[2] = main_read2
 let twin_res[2] = twin_read2
 let refer_res[2] = refer_read2
+let second_res[2] = second_read2
 let read_time = at_edge[3]
 meas tran main_read3 find v(signal) at=$&read_time
 meas tran twin_read3 find v(twin) at=$&read_time
 meas tran refer_read3 find v(reference) at=$&read_time
+meas tran second_read3 find v(second) at=$&read_time
 let main_res[3] = main_read3
 let twin_res[3] = twin_read3
 let refer_res[3] = refer_read3
+let second_res[3] = second_read3
 meas tran main_sampled find v(signal) at=$&stretch_end
 meas tran twin_sampled find v(twin) at=$&stretch_end
 meas tran refer_sampled find v(reference) at=$&stretch_end
+meas tran second_sampled find v(second) at=$&stretch_end
 
-* The reference loop's pass gain on each set, P2/P1 on set B and P3/P2 on set A. P1 is the
+* Each reference loop's pass gain on each set, P2/P1 on set B and P3/P2 on set A. P1 is the
 * first transfer as the stretch leaves it, which is what set B samples.
 let gain_b = refer_res[2] / refer_sampled
 let gain_a = refer_res[3] / refer_res[2]
+let second_b = second_res[2] / second_sampled
+let second_a = second_res[3] / second_res[2]
 
-* Each signal residue against twice that gain on the same set times its own last residue less
-* its decision times the reference it took. An error e after pass k is e/2^k at the input.
+* Each signal residue against twice its reference loop's gain on the same set times its own last
+* residue less its decision times the reference it took. An error e after pass k is e/2^k at the
+* input.
 let main_error = vector(3)
 let main_error[0] = main_res[1] - 2*gain_b*(main_res[0] - refer_res[1])
 let main_error[1] = main_res[2] - 2*gain_a*(main_sampled + refer_res[2])
 let main_error[2] = main_res[3] - 2*gain_b*main_res[2]
 let twin_error = vector(3)
-let twin_error[0] = twin_res[1] - 2*gain_b*twin_res[0]
-let twin_error[1] = twin_res[2] - 2*gain_a*(twin_sampled - refer_res[2])
-let twin_error[2] = twin_res[3] - 2*gain_b*twin_res[2]
+let twin_error[0] = twin_res[1] - 2*second_b*twin_res[0]
+let twin_error[1] = twin_res[2] - 2*second_a*(twin_sampled - second_res[2])
+let twin_error[2] = twin_res[3] - 2*second_b*twin_res[2]
 let weight = vector(3)
 let weight[0] = 1/2
 let weight[1] = 1/4
 let weight[2] = 1/8
 
-* The reference loop's own pass against half the signal loop's gain with d = 0 on the same set,
+* Each reference loop's own pass against half the signal loop's gain with d = 0 on the same set,
 * which the twin's first pass gives on set B. An error e on P1 counts as e at the input, as it
-* enters the first pass twice. Set A of the reference loop is judged through the signal loop's
+* enters the first pass twice. Set A of a reference loop is judged through the signal loop's
 * second pass, which takes its gain.
 let signal_gain_b = twin_res[1] / twin_res[0]
-let refer_error = refer_res[2] - signal_gain_b/2*refer_sampled
+let refer_error = vector(2)
+let refer_error[0] = refer_res[2] - signal_gain_b/2*refer_sampled
+let refer_error[1] = second_res[2] - signal_gain_b/2*second_sampled
 let pass_error = vector(3)
 let pass_error[0] = vecmax(abs(main_error*weight))
 let pass_error[1] = vecmax(abs(twin_error*weight))
-let pass_error[2] = abs(refer_error)
+let pass_error[2] = vecmax(abs(refer_error))
 let pass_err_lsb = vecmax(pass_error) / lsb
 
 * Step at the first decision
-* The twins' first residues should differ by twice the difference of their FIRST outputs and by
-* 2 P2 = 2 gain_b P1, which the later passes count as 256 codes. What is left is the DNL there.
-let pass_step_signed_lsb = (twin_error[0] - main_error[0]) / 2 / lsb
+* The later passes count each twin's first residue in units of its own reference, so that of the
+* d = 0 twin is scaled to the main loop's. The two should then differ by twice the difference of
+* their FIRST outputs and by 2 P2 = 2 gain_b P1, which the later passes count as 256 codes. What
+* is left is the DNL there.
+let pass_step_signed_lsb = (twin_error[0]*gain_b/second_b - main_error[0]) / 2 / lsb
 let pass_step_lsb = abs(pass_step_signed_lsb)
 let first_change = (twin_res[1] - main_res[1]) - signal_gain_b*(twin_res[0] - main_res[0])
 let first_weight = first_change / refer_res[1] / (2*gain_b)
+let reference_split_uv = 1e6 * (second_res[2] - refer_res[2])
 let reference_b_pct = 100 * gain_b
 let reference_a_pct = 100 * gain_a
 let signal_b_pct = 100 * signal_gain_b / 2
@@ -387,10 +414,12 @@ let main_pass3_lsb = main_error[2]*weight[2] / lsb
 let twin_pass1_lsb = twin_error[0]*weight[0] / lsb
 let twin_pass2_lsb = twin_error[1]*weight[1] / lsb
 let twin_pass3_lsb = twin_error[2]*weight[2] / lsb
-let reference_b_lsb = refer_error / lsb
+let reference_b_lsb = refer_error[0] / lsb
+let second_b_lsb = refer_error[1] / lsb
+let second_b_pct = 100 * second_b
 print pass_step_lsb pass_step_signed_lsb pass_err_lsb first_weight
-print reference_b_pct reference_a_pct signal_b_pct
+print reference_b_pct reference_a_pct second_b_pct signal_b_pct reference_split_uv
 print main_pass1_lsb main_pass2_lsb main_pass3_lsb twin_pass1_lsb twin_pass2_lsb twin_pass3_lsb
-print reference_b_lsb
+print reference_b_lsb second_b_lsb
 .endc
 .end

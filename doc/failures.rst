@@ -228,3 +228,43 @@ supply ramp, where no node moved faster than 0.2 V/ns. The same conversion had r
 before with the cells' devices listed in another order, so the stop came from the solver's path
 and not from the circuit. adc_dc now holds the step to 2 ns. Rerun that way, the stopped
 conversion and five more at the four corners ran to their codes, each in about 13 minutes.
+
+Step at the first decision
+--------------------------
+loop_settle now loads the signal loop's residue with both comparators on the ladder, strobed by
+the clock generator, and runs a twin of the signal loop at the same input with d = 0 in the first
+pass, each with a reference loop of its own, for two more half periods after the stretched one.
+pass_step_lsb is the DNL that the first pass writes at +R/4, and pass_err_lsb the worst pass of
+either set of either loop against the reference loop's gain on the same set. All figures below are
+loop_settle with ota and sccore extracted, at tt unless named.
+
+The first suspect was the comparators' residue switches. Their strobe came from the clock edge
+through the exclusive OR alone, so they opened a few gates after the edge, ahead of the top plates
+of the set that samples the residue. With that strobe, the bench's first form, which fed both
+twins from one reference loop, read a step of -0.829 LSB, with the d = +1 loop's first pass 0.606
+LSB above twice its reference loop's gain and the twin's 0.223 LSB below it. The strobe now comes
+from a 1 ns tap (circuits/clkgen.sp), and the residue switches open 0.70 ns after the sampling
+set's top plates (0.33 ns at ss_cold) and at least 1.9 ns before the latch fires. Both twins'
+first residues then moved by 0.07 LSB alike and the step stayed at -0.825 LSB. The switches' charge
+hardly depends on the residue level, so they are not the cause. The comparators still decide every
+residue of the run correctly, FIRST's 129.3 mV against the 125 mV threshold among them.
+
+The second suspect was the reference that the reference loop carries into its next pass. With
+one reference loop driving both twins, its set B passed P1 with a gain of 0.99061. With a second
+reference loop for the twin, the loop that drives the d = +1 twin alone gave 0.99098 and the one
+that drives the d = 0 twin alone 0.99086, with P1 equal within 0.4 uV and P2 28 uV apart. The
+shared loop had understated the step by 0.07 LSB, so each twin now drives its own reference loop.
+The step is then -0.898 LSB, of which the difference between the two decisions' reference loops
+is 0.015 LSB.
+
+What is left is the signal loop's weight on P. On set B it takes P1 with 0.9964 of twice the
+reference loop's pass gain, while its gain on its own residue with d = 0 is 0.14% below twice that
+gain. On set A, in a run with one more half period, the two were 0.13% and 0.05% below. Linear
+charge transfer gives both weights the same capacitors, so the step comes from something that
+acts on P alone. The cause is not found, and pass_step stands unmet: 0.898 LSB at tt, and 0.277
+LSB at ss_cold with one reference loop for both twins. pass_error reads 0.719 LSB at tt and 0.384
+LSB at ss_cold in the same runs.
+
+The first run with that extra half period stopped at tt with 'timestep too small' 4.3 ns into it,
+after every figure it needed had been read, and a second one went through. That half period only
+gave the signal loop's gain with d = 0 on set A, so the bench ends before it.

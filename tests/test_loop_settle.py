@@ -22,26 +22,26 @@ EDGES = [START + 5.25e-6, START + 5.5e-6, START + 5.5e-6 + STRETCH, START + 5.75
 
 
 def ideal(gain_b=0.99, gain_a=0.995, signal_b=None, signal_a=None, first=0.13, p1=0.245,
-          main_errors=(0, 0, 0), twin_errors=(0, 0, 0)):
-    """Residues of both twins and P for the bench's decisions, with chosen errors on each pass.
-    Each list holds FIRST, the first pass at its ordinary edge and at the stretch's end, and the
-    second and third passes."""
-    signal_b = 2 * gain_b if signal_b is None else signal_b
-    signal_a = 2 * gain_a if signal_a is None else signal_a
-    p2 = gain_b * p1
-    p3 = gain_a * p2
-    refer = [0.0, p1, p1, p2, p3]
-    taken = [p1, p2, p3]
-    passes = [(signal_b, gain_b), (signal_a, gain_a), (signal_b, gain_b)]
-    decisions = {"main": (1, -1, 0), "twin": (0, 1, 0)}
-    errors = {"main": main_errors, "twin": twin_errors}
-    residues = {}
-    for loop in ("main", "twin"):
+          main_errors=(0, 0, 0), twin_errors=(0, 0, 0), second_b=None):
+    """Residues of both twins and of their reference loops for the bench's decisions, with chosen
+    errors on each pass. Each list holds FIRST, the first pass at its ordinary edge and at the
+    stretch's end, and the second and third passes. The twin's reference loop may pass set B with
+    a gain of its own, and the twin's passes then follow it."""
+    second_b = gain_b if second_b is None else second_b
+    loops = {}
+    for loop, decisions, errors, set_b in (("main", (1, -1, 0), main_errors, gain_b),
+                                           ("twin", (0, 1, 0), twin_errors, second_b)):
+        weight_b = signal_b if signal_b is not None else 2 * set_b
+        weight_a = signal_a if signal_a is not None else 2 * gain_a
+        p2 = set_b * p1
+        p3 = gain_a * p2
+        taken = [p1, p2, p3]
+        passes = [(weight_b, set_b), (weight_a, gain_a), (weight_b, set_b)]
         values = [first]
-        for (gain, reference_gain), decision, reference, error in zip(passes, decisions[loop], taken, errors[loop]):
+        for (gain, reference_gain), decision, reference, error in zip(passes, decisions, taken, errors):
             values.append(gain * values[-1] - 2 * reference_gain * decision * reference + error)
-        residues[loop] = [values[0], values[1], values[1], values[2], values[3]]
-    return residues["main"], residues["twin"], refer
+        loops[loop] = ([values[0], values[1], values[1], values[2], values[3]], [0.0, p1, p1, p2, p3])
+    return loops["main"][0], loops["twin"][0], loops["main"][1], loops["twin"][1]
 
 
 def source(name, values):
@@ -62,13 +62,13 @@ def phases(top, release):
     return [falling("btv", "xsigcore.btv", top), falling("atv", "xsigcore.atv", top), falling("ctrk", "ctrk", release)]
 
 
-def run(folder, main, twin, refer, drop=None, top=(0.5e-9, 0.5e-9), release=(1.2e-9, 1.2e-9)):
+def run(folder, main, twin, refer, second, drop=None, top=(0.5e-9, 0.5e-9), release=(1.2e-9, 1.2e-9)):
     text = BENCH.read_text()
     control = re.search(r"(?ms)^\.control\n.*?^\.endc\n", text)[0]
     params = re.findall(r"(?m)^\.(?:cs)?param .*\n", text)
     half = START + 5.25e-6
     lines = ["loop_settle measurement on ideal sources", *[line.rstrip() for line in params],
-             source("signal", main), source("twin", twin), source("reference", refer),
+             source("signal", main), source("twin", twin), source("reference", refer), source("second", second),
              f"vlc lc 0 pwl(0 0 {half + 15e-9} 0 {half + 16e-9} 1.2)",
              f"vlcdelayed lcdelayed 0 pwl(0 0 {half + 244e-9} 0 {half + 245e-9} 0.6)",
              "vvdd vdd 0 1.2", "vinput input 0 0.13", "vplus plus 0 0.49", "vplusin plusin 0 0.492",
@@ -146,3 +146,25 @@ def test_residue_switches_after_top_plates(tmp_path, release, gap):
 def test_residue_switches_before_top_plates(tmp_path):
     figures, _ = run(tmp_path, *ideal(), release=(1.2e-9, 0.2e-9))
     assert figures["release_after_top_ns"] == pytest.approx(-0.3, abs=0.02)
+
+
+def test_each_twin_counted_in_its_own_reference(tmp_path):
+    # The twin's reference loop passes 0.1% less on set B, and the twin follows it: its later
+    # passes count its first residue in units of that reference, so the step stays zero.
+    figures, _ = run(tmp_path, *ideal(second_b=0.99 * 0.999))
+    assert figures["reference_split_uv"] == pytest.approx(-0.001 * 0.99 * 0.245 * 1e6, rel=0.01)
+    assert figures["pass_step_lsb"] == pytest.approx(0, abs=2e-3)
+    assert figures["second_b_lsb"] == pytest.approx(0, abs=2e-3)
+    # the main loop's reference loop is then 0.1% above the twin's signal gain
+    assert figures["reference_b_lsb"] == pytest.approx(0.001 * 0.99 * 0.245 / LSB, rel=0.01)
+    assert figures["pass_err_lsb"] == pytest.approx(figures["reference_b_lsb"], rel=1e-6)
+
+
+def test_step_from_the_reference_split(tmp_path):
+    # The twin follows the main loop's reference while its own passes 0.1% less: its residue is
+    # counted 0.1% too large, a step of that fraction of about R/2 at the first pass.
+    main, twin, refer, _ = ideal()
+    second = ideal(second_b=0.99 * 0.999)[3]
+    figures, _ = run(tmp_path, main, twin, refer, second)
+    expected = twin[1] * (1 / 0.999 - 1) / 2 / LSB
+    assert figures["pass_step_signed_lsb"] == pytest.approx(expected, rel=0.02)
