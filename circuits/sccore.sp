@@ -57,10 +57,16 @@ xp3 y yb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 + mid midb VDD VSS
 
 * Unit capacitors
-* u = 0.5 pF (18.26 um square cap_cmim): 0.055% matching sigma, feedback factor about 0.28
-xca t a cap_cmim w=18.26u l=18.26u
-xcb t b cap_cmim w=18.26u l=18.26u
-xcf t f cap_cmim w=18.26u l=18.26u
+* Each capacitor is two half units of 0.25 pF (12.9 um square cap_cmim, 1.5 fF/um2 and 0.04 fF/um
+* of edge), 503.4 fF a pair against 503.1 fF for one 18.26 um unit. Matching sigma is 0.078% a
+* half unit and 0.055% a capacitor, feedback factor about 0.28. The layout puts each set's six
+* halves a side on one centroid.
+xca1 t a cap_cmim w=12.9u l=12.9u
+xca2 t a cap_cmim w=12.9u l=12.9u
+xcb1 t b cap_cmim w=12.9u l=12.9u
+xcb2 t b cap_cmim w=12.9u l=12.9u
+xcf1 t f cap_cmim w=12.9u l=12.9u
+xcf2 t f cap_cmim w=12.9u l=12.9u
 
 * Top plate
 * Both top switches sit at VCMI, about 0.3 V, so NMOS alone has 0.8 V of overdrive. The one

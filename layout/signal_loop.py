@@ -157,8 +157,9 @@ class Sheet:
                 self.square(VIA_BELOW[level], x, y, 0.19)
 
     def text(self, layer, x, y, name):
+        at = self.frame * db.DPoint(x, y)
         self.top.shapes(self.index(layer)).insert(
-            db.Text(name, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+            db.Text(name, db.Trans(int(round(at.x * 1000)), int(round(at.y * 1000)))))
 
 
 class Unit:
@@ -276,6 +277,7 @@ class Plan:
         self.guarded = set(guarded)
         self.quiet = quiet
         self.local = set(local)
+        self.drawn = set()   # ports labelled by a floor plan's own drawing
 
     def mirror(self, net):
         return self.twin.get(net, net)
@@ -609,7 +611,7 @@ def build(plan, rows, path):
                         ends.setdefault((net, x), []).append(ty)
     for (net, x), ys in ends.items():
         sheet.box("m2", x - WIRE / 2, min(ys) - 0.25, x + WIRE / 2, max(ys) + 0.25)
-    for net in plan.ports:
+    for net in sorted(set(plan.ports) - plan.drawn):
         xs = sorted(x for n, x in ends if n == net)
         if not xs:
             raise SystemExit("%s: port %s reaches no device" % (plan.cell, net))
@@ -685,55 +687,186 @@ def ota():
     return plan, rows
 
 
-# Capacitor array of sccore, by (row, column) of the inner 3 x 4
-# Each p unit faces its n twin across the vertical axis, each row holds one pair of units of
-# each set, and each side of each set has one unit in every row.
-ARRAY = [
-    ["xap/xca", "xbp/xcb", "xbn/xcb", "xan/xca"],
-    ["xan/xcf", "xbp/xcf", "xbn/xcf", "xap/xcf"],
-    ["xbn/xca", "xap/xcb", "xan/xcb", "xbp/xca"],
-]
+# Capacitor array of sccore
+# Each side of each set holds six half units in two rows of three, every capacitor's two halves
+# point-symmetric about the block's centre, so Ca, Cb and Cf share one centroid. Set A's blocks
+# stand above set B's as their mirror image, each p block beside its n twin, and a ring of
+# dummies with the same pitch surrounds them. Columns count from the ring (0) to the axis (3),
+# rows from the top ring (0) to the middle; set B's rows are the images of set A's.
+HALVES = {(1, 1): "a", (1, 2): "b", (1, 3): "f", (2, 1): "f", (2, 2): "b", (2, 3): "a"}
 SCCORE_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("INP", "INN"), ("TAP", "TAN"), ("SMP", "SMN"),
                 ("RFP", "RFN"), ("ABP", "ABN"), ("AFP", "AFN")]
 SCCORE_QUIET = {n for pair in SCCORE_PAIRS for n in pair} | {"VCM", "VCMI", "VDD", "VSS"}
+ARRAY_GAP = 3.7      # between plates, so a TopMetal1 exit passes between two dummies
+
+
+def array_half(plan, side):
+    """Both sets' capacitors of one side with their top-plate switches and summing-node reset.
+
+    Drawn for the p side with the axis on the right; the n side is its mirror image. Set A's
+    wires leave upwards and set B's, drawn through a mirrored frame, downwards.
+    """
+    size = microns(plan.devices["xap/xca1"][2]["w"])
+    pitch = size + 1.2 + ARRAY_GAP
+    for s in "ab":
+        for c in "abf":
+            for k in "12":
+                plan.used.add("x%s%s/xc%s%s" % (s, side, c, k))
+    switches = {s: [plan.mos("x%s%s/%s" % (s, side, d))[0] for d in ("xns", "xnv")] for s in "ab"}
+    reset = plan.mos("xsr" + side)[0]
+    # columns of the left margin, from the ring outwards: plate drop, SUM, VCMI, gates
+    drop = 10.6
+    column = {"sum": drop - 2.2, "vcmi": drop - 3.4, "tv": drop - 4.6, "top": drop - 5.6, "free": drop - 6.6}
+    mim_x = [drop + 3.6 + j * pitch for j in range(4)]
+    axis = mim_x[3] + size + 0.6 + ARRAY_GAP / 2
+    mim_y = [ARRAY_GAP / 2 + 0.6 + (2 - k) * pitch for k in range(3)]
+    height = mim_y[0] + size + 3.0
+    pin_y = height - 0.4
+    line_x = lambda k, j: mim_x[j] + (3.5 if k == 2 else size - 3.5)  # noqa: E731
+
+    # switches stacked above the exit of the top plates, their drains on a line beside the drop
+    # The line runs 0.2 um right of the drain strips, clear of the source landings.
+    places, base = [], pitch + 1.6
+    for unit in switches["a"]:
+        places.append((drop - unit.pins[1][0] - 0.2, base - unit.bottom))
+        base += unit.top - unit.bottom + 1.0
+    tap_y = base + 0.5
+    sum_reach = places[0][1] + switches["a"][0].pins[2][1]
+    vcmi_reach = places[1][1] + switches["a"][1].pins[2][1]
+
+    pins = []
+    for s, way, sign in (("a", "up", 1), ("b", "down", -1)):
+        nets = {c: "%s%s_%s" % (s, side, c) for c in "abf"}
+        pins += [(line_x(k, j), sign * pin_y, nets[c], way) for (k, j), c in HALVES.items()]
+        pins += [(column[g], sign * pin_y, u.pins[0][2], way) for g, u in zip(("top", "tv"), switches[s])]
+    vss = (mim_x[0] + size + 0.6 + ARRAY_GAP / 2, mim_y[0] + size / 2)
+    pins += [(column["free"], pin_y, reset.pins[0][2], "up"), (column["vcmi"], pin_y, "VCMI", "up"),
+             vss + ("VSS", "up")]
+
+    def dummy(sheet, x, y, j, k, way):
+        """A shorted ring unit on VSS, its TopMetal1 taken to its plate beyond the outer edge."""
+        mx, my = x + mim_x[j], y + mim_y[k]
+        sheet.pcell("cmim", {"w": "%.3fu" % size, "l": "%.3fu" % size}, mx, my)
+        if way == "up":
+            cx = mx + size / 2
+            sheet.box("tm1", cx - 1.0, my + size - 1.2, cx + 1.0, my + size + 2.3)
+            sheet.box("m5", cx - 0.55, my + size, cx + 0.55, my + size + 2.1)
+            sheet.square("tv1", cx, my + size + 1.55, 0.42)
+        else:
+            cy = my + size / 2
+            sheet.box("tm1", mx - 2.3, cy - 1.0, mx + 1.2, cy + 1.0)
+            sheet.box("m5", mx - 2.1, cy - 0.55, mx, cy + 0.55)
+            sheet.square("tv1", mx - 1.55, cy, 0.42)
+
+    def one_set(sheet, x, y, s):
+        """Set s of this side above the array's middle; set B comes through a mirrored frame."""
+        # half units, each bottom plate on a Metal4 line of its own out through the ring
+        for (k, j), c in HALVES.items():
+            mx, my = x + mim_x[j], y + mim_y[k]
+            sheet.pcell("cmim", {"w": "%.3fu" % size, "l": "%.3fu" % size}, mx, my)
+            lx = x + line_x(k, j)
+            sheet.stack(lx, my + size / 2, 4, 5)
+            sheet.box("m4", lx - WIRE / 2, my + size / 2, lx + WIRE / 2, y + pin_y)
+            sheet.stack(lx, y + pin_y, 2, 4)
+        # top plates joined across the gap between the rows, and out between two dummies
+        # The join covers every column's plate edge in full, so Ca, Cb and Cf each see the same
+        # overlap from it.
+        sheet.box("tm1", x + mim_x[1] - 0.6, y + mim_y[2] + size - 0.9, x + mim_x[3] + size + 0.6,
+                  y + mim_y[1] + 0.9)
+        sheet.box("tm1", x + drop - 0.63, y + pitch - 0.9, x + mim_x[1] + 1.0, y + pitch + 0.9)
+        sheet.box("m5", x + drop - 0.55, y + pitch - 0.55, x + drop + 0.55, y + pitch + 0.55)
+        sheet.square("tv1", x + drop, y + pitch, 0.42)
+        sheet.stack(x + drop, y + pitch, 2, 5)
+        # top-plate switches, sources to SUM and VCMI, gates up to their pins
+        for unit, (ox, oy), to, gate in zip(switches[s], places, ("sum", "vcmi"), ("top", "tv")):
+            (gx, gy, _, _), _, (sx, sy, _, _) = unit.pins
+            unit.draw(sheet, x + ox, y + oy)
+            sheet.box("m4", x + column[to] - WIRE / 2, y + oy + sy - WIRE / 2, x + ox + sx, y + oy + sy + WIRE / 2)
+            gate_x = x + column[gate]
+            sheet.box("m2", gate_x - WIRE / 2, y + oy + gy - WIRE / 2, x + ox + gx, y + oy + gy + WIRE / 2)
+            sheet.box("m2", gate_x - WIRE / 2, y + oy + gy - WIRE / 2, gate_x + WIRE / 2, y + pin_y)
+            sheet.stack(gate_x, y + pin_y, 2, 4)
+        top_drain = places[-1][1] + switches[s][-1].pins[1][1]
+        sheet.box("m2", x + drop - WIRE / 2, y + pitch, x + drop + WIRE / 2, y + top_drain)
+        # substrate tie above the switches, joined to the ring
+        tap_unit("ptap1", "VSS").draw(sheet, x + drop - 0.8, y + tap_y)
+        sheet.stack(x + drop, y + tap_y + 0.5, 4, 5)
+        sheet.box("m5", x + drop - 0.3, y + tap_y + 0.2, x + mim_x[0], y + tap_y + 0.8)
+        # ring: the top row and the upper half of the outer column, strapped in Metal5
+        for j in range(4):
+            dummy(sheet, x, y, j, 0, "up")
+            right = x + (mim_x[j + 1] if j < 3 else axis)
+            middle = y + mim_y[0] + size / 2
+            sheet.box("m5", x + mim_x[j] + size, middle - 0.5, right, middle + 0.5)
+        for k in (1, 2):
+            dummy(sheet, x, y, 0, k, "left")
+        centre = x + mim_x[0] + size / 2
+        for k in range(3):
+            low = y + mim_y[k] - 1.2 - ARRAY_GAP if k < 2 else y
+            sheet.box("m5", centre - 0.5, low, centre + 0.5, y + mim_y[k])
+
+    def draw(sheet, x, y):
+        frame = sheet.frame
+        one_set(sheet, x, y, "a")
+        sheet.frame = frame * db.DTrans(0, True, 0, 2 * y)
+        one_set(sheet, x, y, "b")
+        sheet.frame = frame
+        sheet.stack(x + vss[0], y + vss[1], 2, 5)
+        # summing node from set A's switch to set B's, with its reset to VCMI at the middle
+        (gx, gy, _, _), (dx, dy, _, _), (sx, sy, _, _) = reset.pins
+        total = x + column["sum"]
+        ox, oy = total - 1.5 - dx, y - dy
+        reset.draw(sheet, ox, oy)
+        sheet.box("m4", total - WIRE / 2, y - sum_reach, total + WIRE / 2, y + sum_reach)
+        sheet.box("m2", ox + dx, y - WIRE / 2, total, y + WIRE / 2)
+        sheet.stack(total, y, 2, 4)
+        sheet.text("m2text", total, y, "SUM" + side.upper())
+        vcmi = x + column["vcmi"]
+        sheet.box("m4", ox + sx, oy + sy - WIRE / 2, vcmi, oy + sy + WIRE / 2)
+        tap_unit("ptap1", "VSS").draw(sheet, x + drop - 1.6, y - 0.5)
+        sheet.stack(x + drop - 0.8, y, 4, 5)
+        sheet.box("m5", x + drop - 1.1, y - 0.3, x + mim_x[0] + size / 2, y + 0.3)
+        sheet.box("m4", vcmi - WIRE / 2, y - vcmi_reach, vcmi + WIRE / 2, y + pin_y)
+        sheet.stack(vcmi, y + pin_y, 2, 4)
+        free = x + column["free"]
+        sheet.box("m2", free - WIRE / 2, oy + gy - WIRE / 2, ox + gx, oy + gy + WIRE / 2)
+        sheet.box("m2", free - WIRE / 2, oy + gy - WIRE / 2, free + WIRE / 2, y + pin_y)
+        sheet.stack(free, y + pin_y, 2, 4)
+
+    return Unit(axis - GAP / 2, -height, height, draw, pins)
 
 
 def sccore():
-    pairs = SCCORE_PAIRS + [(s + "p_" + end, s + "n_" + end) for s in "ab" for end in ("top", "a", "b", "f")]
-    guarded = ["SUMP", "SUMN", "ap_top", "an_top", "bp_top", "bn_top"]
-    plan = Plan("sccore", pairs, guarded, lambda n: n in SCCORE_QUIET or re.match(r"[ab][pn]_", n))
-    size = microns(plan.devices[ARRAY[0][0]][2]["w"])
-    ring = lambda: cap_unit(size, "VSS", "VSS")  # noqa: E731
-    edge = [([ring(), ring(), ring()], [ring(), ring(), ring()])]
-    rows = [row(edge, "c")]
-    for line in ARRAY:
-        units = [plan.cap(n) for n in line]
-        rows.append(row([([ring()], [ring()]), (units[:2], units[2:])], "c"))
-    rows.append(row(edge, "c"))
-    # switches of each set, the top-plate switches outermost beside the summing-node trunks
+    plates = [s + side + "_" + c for s in "ab" for side in "pn" for c in "abf"]
+    pairs = SCCORE_PAIRS + [(s + "p_" + c, s + "n_" + c) for s in "ab" for c in "abf"]
+    # bottom plates cross the switch rows through feeds, clear of the margins
+    plan = Plan("sccore", pairs, [], lambda n: n in SCCORE_QUIET or n in plates, plates)
+    plan.drawn = {"SUMP", "SUMN"}
+    array = row([([array_half(plan, "p")], [array_half(plan, "n")])], "c")
+    # switches of each set, set A's above the array and set B's below it in mirror image
     twin = lambda n: n[:2] + "n" + n[3:]  # noqa: E731
     order = lambda n: (n.count("/"), "fba".index(n.split("/")[1][1]) if n.count("/") == 2 else 0, n)  # noqa: E731
+    sets = {}
     for s in "ab":
         sides = ("x%sp" % s, "x%spentry" % s)
         own = sorted((n for n in plan.devices if n not in plan.used and n.split("/")[0] in sides), key=order)
+        feeds = [([feed_unit("%sp_%s" % (s, c))], [feed_unit("%sn_%s" % (s, c))]) for c in "abf"]
         for kind in ("nmos", "pmos"):
-            # the plate switch to VCMI takes the plate on its source strips, away from its gate
-            swap = lambda n: n.endswith("/xnv")  # noqa: E731
-            blocks = [(plan.mos(n, swap=swap(n)), plan.mos(twin(n), swap=swap(n)))
-                      for n in own if kind in plan.devices[n][0]]
-            rows.append(row(blocks, "n" if kind == "nmos" else "p:VDD", kind == "pmos"))
-    # drivers in two halves, each PMOS row over its NMOS row, the summing-node reset at the ends
-    logic = sorted(n for n in plan.devices if n not in plan.used and n not in ("xsrp", "xsrn"))
+            blocks = [(plan.mos(n), plan.mos(twin(n))) for n in own if kind in plan.devices[n][0]]
+            sets[s, kind] = blocks + (feeds if kind == "nmos" else [])
+    lower = [row(sets["b", "pmos"], "p:VDD"), row(sets["b", "nmos"], "n", True)]
+    upper = [row(sets["a", "nmos"], "n"), row(sets["a", "pmos"], "p:VDD", True)]
+    # drivers in two halves, each PMOS row over its NMOS row
+    logic = sorted(n for n in plan.devices if n not in plan.used)
     owners = sorted({n.split("/")[0] for n in logic})
     halves = [[n for n in logic if n.split("/")[0] in owners[: len(owners) // 2]],
               [n for n in logic if n.split("/")[0] in owners[len(owners) // 2:]]]
-    reset = [(plan.mos("xsrp"), plan.mos("xsrn"))]
-    for k, names in enumerate(halves):
+    drivers = []
+    for names in halves:
         nmos = [u for n in names if "nmos" in plan.devices[n][0] for u in plan.mos(n)]
         pmos = [u for n in names if "pmos" in plan.devices[n][0] for u in plan.mos(n)]
-        rows.append(row(reset if k == 0 else [], "n", middle=nmos))
-        rows.append(row([], "p:VDD", True, pmos))
-    return plan, rows
+        drivers += [row([], "n", middle=nmos), row([], "p:VDD", True, pmos)]
+    return plan, lower + [array] + upper + drivers
 
 
 if __name__ == "__main__":
