@@ -366,11 +366,13 @@ def check_twins(plan, left, middle, right):
         raise SystemExit("%s: a row has %d units left and %d right" % (plan.cell, len(left), len(right)))
     for j, u in enumerate(right):
         v = left[-1 - j]
-        mirrored = sorted((round(px, 3), round(py, 3), plan.mirror(net), way) for px, py, net, way in v.pins)
+        # the image of a left unit carries the twin nets, or in an a b b a group the same ones
+        image = lambda name: sorted((round(px, 3), round(py, 3), name(net), way)  # noqa: E731
+                                    for px, py, net, way in v.pins)
         own = sorted((round(px, 3), round(py, 3), net, way) for px, py, net, way in u.pins)
-        if abs(u.width - v.width) > 1e-6 or mirrored != own:
+        if abs(u.width - v.width) > 1e-6 or own not in (image(plan.mirror), image(str)):
             raise SystemExit("%s: right unit %d is no mirror of its left twin: %s / %s"
-                             % (plan.cell, j, own, mirrored))
+                             % (plan.cell, j, own, image(plan.mirror)))
     for u in middle:
         for _, _, net, _ in u.pins:
             if plan.mirror(net) != net:
@@ -641,14 +643,20 @@ def ota():
     caps = [([plan.cap(a)], [plan.cap(b)]) for a, b in
             (("xstoren", "xstorep"), ("xsensea", "xsenseb"), ("xrefresha", "xrefreshb"))] + [feeds("dischargea")]
     # CMFB switches, NMOS under PMOS, the refresh plates and the control node fed through
-    switches = (twins("xchargea1n", "xchargea2n", "xdischargea1n", "xdischargea2n")
-                + [feeds("chargea"), feeds("dischargea")])
-    pswitches = twins("xchargea1p", "xchargea2p", "xdischargea1p", "xdischargea2p")
-    # storage pair and CMFB sinks, each interdigitated between dummies, the sinks next to the axis
+    # A switch's source strips leave the row on the side away from its gate. The charge switches
+    # and the discharge switches to the reference take the plate there; the discharge switches
+    # to the control node keep that node there and the plate beside the gate instead.
+    plated = lambda *names: [(plan.mos(n, swap=True), plan.mos(twin(n), swap=True)) for n in names]  # noqa: E731
+    refresh = [feeds("chargea"), feeds("dischargea")]
+    switches = plated("xchargea1n", "xchargea2n", "xdischargea1n") + twins("xdischargea2n") + refresh
+    pswitches = plated("xchargea1p", "xchargea2p", "xdischargea1p") + twins("xdischargea2p") + refresh
+    # storage pair and CMFB sinks, each a b b a between dummies, the sinks next to the axis
     # Fingers keep the schematic's width: narrower ones change the sinks' threshold against the
-    # CMFB reference diode and move the output common mode.
-    cmfb = [both(lambda: dummy("xauxa", "VSS", 1)), pair("xauxa", "xauxb", 2),
-            both(lambda: dummy("xcmsinka", "VSS", 1)), pair("xcmsinka", "xcmsinkb", 2)]
+    # CMFB reference diode and move the output common mode. The sinks' two fingers a side then
+    # stand a b b a across the axis, each drain's wiring its own mirror image.
+    sinka, sinkb = mos("xcmsinka", 2), mos("xcmsinkb", 2)
+    cmfb = [both(lambda: dummy("xauxa", "VSS", 1)), pair("xauxa", "xauxb", 4),
+            both(lambda: dummy("xcmsinka", "VSS", 1)), ([sinka[0], sinkb[0]], [sinkb[1], sinka[1]])]
     # clock complements and bias helpers in a row of their own, clear of the control node's feeds
     inverters = ([plan.resistor("xnshift")] + mos("xstart") + mos("xcmreplica") + mos("xck1bn")
                  + mos("xck2bn") + mos("xazbn") + [plan.resistor("xpshift")])
