@@ -43,6 +43,7 @@ LAYER = {
 VIA_BELOW = {2: "v1", 3: "v2", 4: "v3", 5: "v4"}
 
 PITCH = 1.0          # Metal3 track pitch in a channel, wide against coupling
+DENSE = 0.6          # pitch between two switch drives or logic nets, whose coupling is harmless
 WIRE = 0.3           # stub and track width
 PAD = 0.38           # via landing, under the 0.39 um at which wider spacing applies
 GAP = 1.0            # between units in a row
@@ -487,9 +488,9 @@ def build(plan, rows, path):
     for n in guarded:
         slots += ["VSS", n]
     slots += ["VSS"] + clean + (["VSS"] if dirty else []) + dirty
-    trunk_x = {}
+    trunk_x, x = {}, right + 1.5 - PITCH
     for i, n in enumerate(slots):
-        x = right + 1.5 + i * PITCH
+        x += DENSE if i and plan.kind(n) == plan.kind(slots[i - 1]) == "dirty" else PITCH
         trunk_x.setdefault(n, []).append(-x)
         if plan.mirror(n) == n:
             trunk_x[n].append(x)
@@ -558,18 +559,20 @@ def build(plan, rows, path):
                 lanes.append(list(spans))
         if crossing or guard:
             screen()
-        given = {}
+        given, offsets = {}, []
         for t, lane in enumerate(lanes):
             for lo, hi, net in lane:
                 given.setdefault(net, t)
-        tracks.append((len(lanes), lanes, given))
+            both = t and all(plan.kind(n) == "dirty" for lane in lanes[t - 1:t + 1] for _, _, n in lane)
+            offsets.append(offsets[-1] + (DENSE if both else PITCH) if t else 0.0)
+        tracks.append((offsets[-1] + PITCH if lanes else PITCH, lanes, given, offsets))
 
     # heights; wells get room on both sides
     base, track_y, y = [], [], 0.0
     for r in range(len(rows) + 1):
         well = any(k.startswith("p") for k in kinds[max(r - 1, 0):r + 1])
         track_y.append(y + 1.2 + (0.8 if well else 0.0))
-        y += max(tracks[r][0], 1) * PITCH + 2.2 + (1.6 if well else 0.0)
+        y += tracks[r][0] + 2.2 + (1.6 if well else 0.0)
         if r < len(rows):
             # on the 10 nm grid, so that devices of any finger width land on the drawing grid
             base.append(math.ceil(round((y - bottoms[r]) * 100, 6)) / 100)
@@ -590,7 +593,7 @@ def build(plan, rows, path):
         for x, pins, _, _ in line:
             for px, py, net, way in pins:
                 c = r + 1 if way == "up" else r
-                ty = track_y[c] + tracks[c][2][net] * PITCH
+                ty = track_y[c] + tracks[c][3][tracks[c][2][net]]
                 if way == "up":
                     sheet.box("m2", x + px - WIRE / 2, base[r] + py, x + px + WIRE / 2, ty + WIRE / 2)
                     sheet.square("v2", x + px, ty, 0.19)
@@ -600,9 +603,9 @@ def build(plan, rows, path):
 
     # tracks and trunks
     ends = {}
-    for c, (count, lanes, _) in enumerate(tracks):
+    for c, (_, lanes, _, offsets) in enumerate(tracks):
         for t, lane in enumerate(lanes):
-            ty = track_y[c] + t * PITCH
+            ty = track_y[c] + offsets[t]
             for lo, hi, net in lane:
                 # a track between two stubs at one x still needs the Metal3 minimum area
                 end = max(WIRE / 2, 0.35 - (hi - lo) / 2)
@@ -650,13 +653,13 @@ def ota():
     refresh = [feeds("chargea"), feeds("dischargea")]
     switches = plated("xchargea1n", "xchargea2n", "xdischargea1n") + twins("xdischargea2n") + refresh
     pswitches = plated("xchargea1p", "xchargea2p", "xdischargea1p") + twins("xdischargea2p") + refresh
-    # storage pair and CMFB sinks, each a b b a between dummies, the sinks next to the axis
+    # storage pair and CMFB sinks, each a b b a across the axis between dummies, the sinks next
+    # to it, so each drain's wiring is its own mirror image
     # Fingers keep the schematic's width: narrower ones change the sinks' threshold against the
-    # CMFB reference diode and move the output common mode. The sinks' two fingers a side then
-    # stand a b b a across the axis, each drain's wiring its own mirror image.
-    sinka, sinkb = mos("xcmsinka", 2), mos("xcmsinkb", 2)
-    cmfb = [both(lambda: dummy("xauxa", "VSS", 1)), pair("xauxa", "xauxb", 4),
-            both(lambda: dummy("xcmsinka", "VSS", 1)), ([sinka[0], sinkb[0]], [sinkb[1], sinka[1]])]
+    # CMFB reference diode and move the output common mode.
+    abba = lambda a, b: (lambda x, y: ([x[0], y[0]], [y[1], x[1]]))(mos(a, 2), mos(b, 2))  # noqa: E731
+    cmfb = [both(lambda: dummy("xauxa", "VSS", 1)), abba("xauxa", "xauxb"),
+            both(lambda: dummy("xcmsinka", "VSS", 1)), abba("xcmsinka", "xcmsinkb")]
     # clock complements and bias helpers in a row of their own, clear of the control node's feeds
     inverters = ([plan.resistor("xnshift")] + mos("xstart") + mos("xcmreplica") + mos("xck1bn")
                  + mos("xck2bn") + mos("xazbn") + [plan.resistor("xpshift")])
@@ -869,10 +872,12 @@ def sccore():
     owners = sorted({n.split("/")[0] for n in logic})
     halves = [[n for n in logic if n.split("/")[0] in owners[: len(owners) // 2]],
               [n for n in logic if n.split("/")[0] in owners[len(owners) // 2:]]]
+    # a gate's series node leaves both its devices on their source strips, in one channel
     drivers = []
+    mos = lambda n: plan.mos(n, swap=plan.devices[n][1][0].endswith("/m"))  # noqa: E731
     for names in halves:
-        nmos = [u for n in names if "nmos" in plan.devices[n][0] for u in plan.mos(n)]
-        pmos = [u for n in names if "pmos" in plan.devices[n][0] for u in plan.mos(n)]
+        nmos = [u for n in names if "nmos" in plan.devices[n][0] for u in mos(n)]
+        pmos = [u for n in names if "pmos" in plan.devices[n][0] for u in mos(n)]
         drivers += [row([], "n", middle=nmos), row([], "p:VDD", True, pmos)]
     return plan, lower + [array] + upper + drivers
 
