@@ -698,6 +698,11 @@ def ota():
     return plan, rows
 
 
+SCCORE_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("INP", "INN"), ("TAP", "TAN"), ("SMP", "SMN"),
+                ("RFP", "RFN"), ("ABP", "ABN"), ("AFP", "AFN")]
+SCCORE_QUIET = {n for pair in SCCORE_PAIRS for n in pair} | {"VCM", "VCMI", "VDD", "VSS"}
+
+
 # Capacitor array of sccore
 # Each side of each set holds six half units in two rows of three, every capacitor's two halves
 # point-symmetric about the block's centre, so Ca, Cb and Cf share one centroid. Set A's blocks
@@ -705,10 +710,18 @@ def ota():
 # dummies with the same pitch surrounds them. Columns count from the ring (0) to the axis (3),
 # rows from the top ring (0) to the middle; set B's rows are the images of set A's.
 HALVES = {(1, 1): "a", (1, 2): "b", (1, 3): "f", (2, 1): "f", (2, 2): "b", (2, 3): "a"}
-SCCORE_PAIRS = [("SUMP", "SUMN"), ("OUTP", "OUTN"), ("INP", "INN"), ("TAP", "TAN"), ("SMP", "SMN"),
-                ("RFP", "RFN"), ("ABP", "ABN"), ("AFP", "AFN")]
-SCCORE_QUIET = {n for pair in SCCORE_PAIRS for n in pair} | {"VCM", "VCMI", "VDD", "VSS"}
 ARRAY_GAP = 3.7      # between plates, so a TopMetal1 exit passes between two dummies
+
+
+def centroids(halves):
+    """Centroid (row, column) of each capacitor's two halves, which must be one point for all."""
+    spots = {}
+    for spot, name in halves.items():
+        spots.setdefault(name, []).append(spot)
+    found = {name: tuple(sum(p[i] for p in places) / 2 for i in (0, 1)) for name, places in spots.items()}
+    if any(len(places) != 2 for places in spots.values()) or len(set(found.values())) != 1:
+        raise SystemExit("capacitor halves off one centroid: %s" % sorted(found.items()))
+    return found
 
 
 def array_half(plan, side):
@@ -717,12 +730,14 @@ def array_half(plan, side):
     Drawn for the p side with the axis on the right; the n side is its mirror image. Set A's
     wires leave upwards and set B's, drawn through a mirrored frame, downwards.
     """
-    size = microns(plan.devices["xap/xca1"][2]["w"])
+    centroids(HALVES)
+    halves = ["x%s%s/xc%s%s" % (s, side, c, k) for s in "ab" for c in "abf" for k in "12"]
+    sizes = {(microns(plan.devices[n][2]["w"]), microns(plan.devices[n][2]["l"])) for n in halves}
+    if len(sizes) != 1 or len(set(sizes.pop())) != 1:
+        raise SystemExit("sccore: the half units are not equal squares")
+    size = microns(plan.devices[halves[0]][2]["w"])
     pitch = size + 1.2 + ARRAY_GAP
-    for s in "ab":
-        for c in "abf":
-            for k in "12":
-                plan.used.add("x%s%s/xc%s%s" % (s, side, c, k))
+    plan.used.update(halves)
     switches = {s: [plan.mos("x%s%s/%s" % (s, side, d))[0] for d in ("xns", "xnv")] for s in "ab"}
     reset = plan.mos("xsr" + side)[0]
     # columns of the left margin, from the ring outwards: plate drop, SUM, VCMI, gates
