@@ -228,3 +228,10 @@ supply ramp, where no node moved faster than 0.2 V/ns. The same conversion had r
 before with the cells' devices listed in another order, so the stop came from the solver's path
 and not from the circuit. adc_dc now holds the step to 2 ns. Rerun that way, the stopped
 conversion and five more at the four corners ran to their codes, each in about 13 minutes.
+
+Summing nodes shorted by a mirrored label
+-----------------------------------------
+The first drawing of the common-centroid array failed LVS with SUMP and SUMN shorted. The array
+is drawn once for the p side and once through a mirrored frame for the n side, and the script
+turned every shape through that frame but placed text at the raw coordinates, so the SUMN label
+landed on SUMP's wire. Labels now go through the frame like every shape, and LVS matches.

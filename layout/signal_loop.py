@@ -4,11 +4,14 @@ Devices stand in rows, and every terminal leaves its row on a vertical stub, Met
 Metal4 downwards, to a Metal3 track of its own net in the channel between two rows. A net that
 reaches more than one channel also gets a Metal2 trunk in a margin, unless it is local: then it
 crosses each row between its channels through a feed, a via stack of its own in that row, and its
-tracks span only its pins. Sizes come from the netlists in circuits/, so a resized device only
-needs a rerun.
+tracks span only its pins. sccore's capacitor array is drawn explicitly instead: its half units,
+top plates, top-plate switches and summing nodes wire by wire, and its bottom plates out to the
+switch rows above and below it. Sizes come from the netlists in circuits/, so a resized device
+only needs a rerun.
 
 Each cell is a mirror image about its vertical axis, every p net's wiring the image of its n
-twin's, so both sides see the same capacitance to ground and to each other net. High-impedance
+twin's (in an a b b a group, each net's its own), so both sides see the same capacitance to
+ground and to each other net. High-impedance
 nets run between VSS shields, and switch drives keep to tracks and trunks of their own.
 
 Run from the project's root:  $PYTHON_EXE layout/signal_loop.py  (or klayout -zz -r).
