@@ -743,7 +743,8 @@ def array_half(plan, side):
     plan.used.update(halves)
     switches = {s: [plan.mos("x%s%s/%s" % (s, side, d))[0] for d in ("xns", "xnv")] for s in "ab"}
     reset = plan.mos("xsr" + side)[0]
-    # columns of the left margin, from the ring outwards: plate drop, SUM, VCMI, gates
+    # columns of the left margin, from the ring outwards: the drop, which takes the top plates
+    # from TopMetal1 down to Metal2, then SUM, VCMI and the gates
     drop = 10.6
     column = {"sum": drop - 2.2, "vcmi": drop - 3.4, "tv": drop - 4.6, "top": drop - 5.6, "free": drop - 6.6}
     mim_x = [drop + 3.6 + j * pitch for j in range(4)]
@@ -841,26 +842,28 @@ def array_half(plan, side):
         one_set(sheet, x, y, "b")
         sheet.frame = frame
         sheet.stack(x + vss[0], y + vss[1], 2, 5)
-        # summing node from set A's switch to set B's, with its reset to VCMI at the middle
+        # summing-node reset at the middle, its drain on SUM and its source on VCMI
         (gx, gy, _, _), (dx, dy, _, _), (sx, sy, _, _) = reset.pins
-        total = x + column["sum"]
+        total, vcmi, free = x + column["sum"], x + column["vcmi"], x + column["free"]
         ox, oy = total - 1.5 - dx, y - dy
         reset.draw(sheet, ox, oy)
-        sheet.box("m4", total - WIRE / 2, y - sum_reach, total + WIRE / 2, y + sum_reach)
         sheet.box("m2", ox + dx, y - WIRE / 2, total, y + WIRE / 2)
         sheet.stack(total, y, 2, 4)
-        sheet.text("m2text", total, y, "SUM" + side.upper())
-        vcmi = x + column["vcmi"]
         sheet.box("m4", ox + sx, oy + sy - WIRE / 2, vcmi, oy + sy + WIRE / 2)
-        tap_unit("ptap1", "VSS").draw(sheet, x + drop - 1.6, y - 0.5)
-        sheet.stack(x + drop - 0.8, y, 4, 5)
-        sheet.box("m5", x + drop - 1.1, y - 0.3, x + mim_x[0] + size / 2, y + 0.3)
+        # summing node from set A's switch to set B's
+        sheet.box("m4", total - WIRE / 2, y - sum_reach, total + WIRE / 2, y + sum_reach)
+        sheet.text("m2text", total, y, "SUM" + side.upper())
+        # VCMI from set B's plate switch up to its pin
         sheet.box("m4", vcmi - WIRE / 2, y - vcmi_reach, vcmi + WIRE / 2, y + pin_y)
         sheet.stack(vcmi, y + pin_y, 2, 4)
-        free = x + column["free"]
+        # reset gate up to its pin
         sheet.box("m2", free - WIRE / 2, oy + gy - WIRE / 2, ox + gx, oy + gy + WIRE / 2)
         sheet.box("m2", free - WIRE / 2, oy + gy - WIRE / 2, free + WIRE / 2, y + pin_y)
         sheet.stack(free, y + pin_y, 2, 4)
+        # substrate tie beside the reset, joined to the ring
+        tap_unit("ptap1", "VSS").draw(sheet, x + drop - 1.6, y - 0.5)
+        sheet.stack(x + drop - 0.8, y, 4, 5)
+        sheet.box("m5", x + drop - 1.1, y - 0.3, x + mim_x[0] + size / 2, y + 0.3)
 
     return Unit(axis - GAP / 2, -height, height, draw, pins)
 
