@@ -46,7 +46,6 @@ LAYER = {
 VIA_BELOW = {2: "v1", 3: "v2", 4: "v3", 5: "v4"}
 
 PITCH = 1.0          # Metal3 track pitch in a channel, wide against coupling
-DENSE = 0.6          # pitch between two switch drives or logic nets, whose coupling is harmless
 WIRE = 0.3           # stub and track width
 PAD = 0.38           # via landing, under the 0.39 um at which wider spacing applies
 GAP = 1.0            # between units in a row
@@ -491,9 +490,9 @@ def build(plan, rows, path):
     for n in guarded:
         slots += ["VSS", n]
     slots += ["VSS"] + clean + (["VSS"] if dirty else []) + dirty
-    trunk_x, x = {}, right + 1.5 - PITCH
+    trunk_x = {}
     for i, n in enumerate(slots):
-        x += DENSE if i and plan.kind(n) == plan.kind(slots[i - 1]) == "dirty" else PITCH
+        x = right + 1.5 + i * PITCH
         trunk_x.setdefault(n, []).append(-x)
         if plan.mirror(n) == n:
             trunk_x[n].append(x)
@@ -562,20 +561,18 @@ def build(plan, rows, path):
                 lanes.append(list(spans))
         if crossing or guard:
             screen()
-        given, offsets = {}, []
+        given = {}
         for t, lane in enumerate(lanes):
             for lo, hi, net in lane:
                 given.setdefault(net, t)
-            both = t and all(plan.kind(n) == "dirty" for lane in lanes[t - 1:t + 1] for _, _, n in lane)
-            offsets.append(offsets[-1] + (DENSE if both else PITCH) if t else 0.0)
-        tracks.append((offsets[-1] + PITCH if lanes else PITCH, lanes, given, offsets))
+        tracks.append((len(lanes), lanes, given))
 
     # heights; wells get room on both sides
     base, track_y, y = [], [], 0.0
     for r in range(len(rows) + 1):
         well = any(k.startswith("p") for k in kinds[max(r - 1, 0):r + 1])
         track_y.append(y + 1.2 + (0.8 if well else 0.0))
-        y += tracks[r][0] + 2.2 + (1.6 if well else 0.0)
+        y += max(tracks[r][0], 1) * PITCH + 2.2 + (1.6 if well else 0.0)
         if r < len(rows):
             # on the 10 nm grid, so that devices of any finger width land on the drawing grid
             base.append(math.ceil(round((y - bottoms[r]) * 100, 6)) / 100)
@@ -596,7 +593,7 @@ def build(plan, rows, path):
         for x, pins, _, _ in line:
             for px, py, net, way in pins:
                 c = r + 1 if way == "up" else r
-                ty = track_y[c] + tracks[c][3][tracks[c][2][net]]
+                ty = track_y[c] + tracks[c][2][net] * PITCH
                 if way == "up":
                     sheet.box("m2", x + px - WIRE / 2, base[r] + py, x + px + WIRE / 2, ty + WIRE / 2)
                     sheet.square("v2", x + px, ty, 0.19)
@@ -606,9 +603,9 @@ def build(plan, rows, path):
 
     # tracks and trunks
     ends = {}
-    for c, (_, lanes, _, offsets) in enumerate(tracks):
+    for c, (count, lanes, _) in enumerate(tracks):
         for t, lane in enumerate(lanes):
-            ty = track_y[c] + offsets[t]
+            ty = track_y[c] + t * PITCH
             for lo, hi, net in lane:
                 # a track between two stubs at one x still needs the Metal3 minimum area
                 end = max(WIRE / 2, 0.35 - (hi - lo) / 2)
