@@ -235,3 +235,16 @@ The first drawing of the common-centroid array failed LVS with SUMP and SUMN sho
 is drawn once for the p side and once through a mirrored frame for the n side, and the script
 turned every shape through that frame but placed text at the raw coordinates, so the SUMN label
 landed on SUMP's wire. Labels now go through the frame like every shape, and LVS matches.
+
+Output common mode lost with the refresh plates shielded
+--------------------------------------------------------
+Each CMFB refresh plate coupled 4.4 to 5.0 fF to the clock lines through its switches, whose plate
+strips stand beside the clocked gates. Taking the plates to the far strips cut that to 0.5 and
+2.4 fF, but loop_settle on the extracted loop then read an output common mode of 10.2 mV at tt,
+10.5 mV at ss_cold and 20.1 mV at ff_cold, against 5.7, 6.5 and 14.0 mV before, and ff_cold
+missed the 20 mV row. The same layout with the plates beside the gates read 6.0 mV at tt. The
+clock edges coupled onto the refresh plates had been moving the common mode about 4 mV towards
+VCM, covering part of the CMFB's own error from its reference diode. The plates stay beside the
+gates until that error is removed at its source. Packing the switch drives at 0.6 um had added
+another 1.5 mV at tt by doubling the coupling between the op-amp's clocks, so every channel keeps
+the full pitch.

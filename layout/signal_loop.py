@@ -646,13 +646,12 @@ def ota():
     caps = [([plan.cap(a)], [plan.cap(b)]) for a, b in
             (("xstoren", "xstorep"), ("xsensea", "xsenseb"), ("xrefresha", "xrefreshb"))] + [feeds("dischargea")]
     # CMFB switches, NMOS under PMOS, the refresh plates and the control node fed through
-    # A switch's source strips leave the row on the side away from its gate. The charge switches
-    # and the discharge switches to the reference take the plate there; the discharge switches
-    # to the control node keep that node there and the plate beside the gate instead.
-    plated = lambda *names: [(plan.mos(n, swap=True), plan.mos(twin(n), swap=True)) for n in names]  # noqa: E731
+    # The plates stay on the drain strips beside the clocked gates: taken to the far side, they
+    # lost the clock feedthrough that holds the output common mode 4 mV nearer VCM, and ff_cold
+    # then missed the 20 mV row (doc/failures.rst).
     refresh = [feeds("chargea"), feeds("dischargea")]
-    switches = plated("xchargea1n", "xchargea2n", "xdischargea1n") + twins("xdischargea2n") + refresh
-    pswitches = plated("xchargea1p", "xchargea2p", "xdischargea1p") + twins("xdischargea2p") + refresh
+    switches = twins("xchargea1n", "xchargea2n", "xdischargea1n", "xdischargea2n") + refresh
+    pswitches = twins("xchargea1p", "xchargea2p", "xdischargea1p", "xdischargea2p") + refresh
     # storage pair and CMFB sinks, each a b b a across the axis between dummies, the sinks next
     # to it, so each drain's wiring is its own mirror image
     # Fingers keep the schematic's width: narrower ones change the sinks' threshold against the
