@@ -228,3 +228,72 @@ supply ramp, where no node moved faster than 0.2 V/ns. The same conversion had r
 before with the cells' devices listed in another order, so the stop came from the solver's path
 and not from the circuit. adc_dc now holds the step to 2 ns. Rerun that way, the stopped
 conversion and five more at the four corners ran to their codes, each in about 13 minutes.
+
+FIRST's INL at fast, hot and low supply
+---------------------------------------
+gain_curve gives first_inl 0.90 LSB at the ff, 1.08 V, 85 C crossing against 0.5 LSB (extracted
+ota, 0.899 on the schematic). At +-0.984 of full scale each output stands 0.246 V from VCM, so the
+two stacked devices on each side share 0.294 V, and 0.279 V when the output common mode is 20 mV
+high. The kit's PSP model gives the lv devices there a saturation voltage of 0.13 to 0.16 V even
+in weak inversion, about 4.5 kT/q at 85 C: an lv NMOS at 20 uA and L = 2u reads 0.159, 0.146,
+0.138 and 0.134 V at 32, 64, 128 and 256 um. Widening buys about 10 mV, not the 25 mV a device
+that the plan asks for. Three attempts followed, each run with gain_curve at ff_hot_low and
+ss_hot on the schematic (ideal 10 uA bias and common-mode hold, as the bench then stood), the
+INL given at the low, middle and high output common mode.
+
+1. Every stacked device and its bias replica twice as wide (both cascode families and their
+   diodes): 0.98, 1.38 and 2.15 LSB. The NMOS cascodes' lower gate-source voltage moves the
+   IBIAS mirror's drain away from the sinks', and the middle of the curve bends more.
+2. The PMOS cascodes and their replicas four times as wide, the NMOS cascodes twice: 0.58, 0.58
+   and 0.83 LSB, the best of the three, with carry_step at ss_hot rising from 0.09 to 0.15 LSB.
+3. As the second, with the PMOS load's shift resistor at 0.85 of its length, so that the
+   cascode takes the headroom that the load gives up: 0.59, 0.59 and 0.87 LSB.
+
+None reaches 0.5 LSB, and the second costs four times the PMOS cascode area for 8%, so the
+op-amp is left as it was and the crossing stays listed with 0.90 LSB. At the middle of the swing
+the gain is 331 and the NMOS side sets it (720 kohm against 3.4 Mohm on the PMOS side), and at
+the edge the NMOS cascode's gm/gds falls from 31 to 14. FIRST's INL scales with the inverse of the
+gain over the whole swing, so what would reach the row is a regulated (gain-boosted) cascode,
+which is not built.
+
+CMFB reference at one finger's density
+--------------------------------------
+The reference diode xcmreplica is 4u/1u at 5 uA, 1.25 uA/um, where a CMFB finger was meant to
+carry 1.0 uA/um. An ideal common-mode hold that finds the CMFB gate voltage the op-amp needs
+(schematic, zero differential output) shows the CMFB devices carrying 12.6 uA, not 10 uA, at
+ff_hot_low: the tail gives 68 uA instead of 60, because it runs at 0.46 V while its diode's
+cascode holds the diode at 0.14 V. The output common-mode error that the reference leaves is
+then, at tt, ss_hot, ss_cold, ff_cold and ff_hot_low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference diode
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot_low
+   * - 4u/1u at 5 uA, as built
+     - -1.6 mV
+     - -4.9 mV
+     - +0.3 mV
+     - +2.2 mV
+     - -3.2 mV
+   * - 5u/1u at 5 uA, one finger
+     - +14.8 mV
+     - +14.3 mV
+     - +14.9 mV
+     - +15.8 mV
+     - +15.0 mV
+   * - 5u/1u with a cascode to the folding node's voltage
+     - +8.9 mV
+     - +7.9 mV
+     - +7.3 mV
+     - +10.6 mV
+     - +10.7 mV
+
+One finger at its own density would put the common mode 7 to 16 mV off, where loop_settle
+already reads 14.0 mV at ff_cold, so the built diode stays. Its density follows what the CMFB
+devices really carry. A reference that follows the tail's own error would need a copy of the
+tail at its drain voltage, which is not built.
