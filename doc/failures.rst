@@ -241,16 +241,17 @@ that the plan asks for. Three attempts followed, each run with gain_curve at ff_
 ss_hot on the schematic (ideal 10 uA bias and common-mode hold, as the bench then stood), the
 INL given at the low, middle and high output common mode.
 
-1. Every stacked device and its bias replica twice as wide (both cascode families and their
-   diodes): 0.98, 1.38 and 2.15 LSB. The NMOS cascodes' lower gate-source voltage moves the
-   IBIAS mirror's drain away from the sinks', and the middle of the curve bends more.
-2. The PMOS cascodes and their replicas four times as wide, the NMOS cascodes twice: 0.58, 0.58
-   and 0.83 LSB, the best of the three, with carry_step at ss_hot rising from 0.09 to 0.15 LSB.
-3. As the second, with the PMOS load's shift resistor at 0.85 of its length, so that the
-   cascode takes the headroom that the load gives up: 0.59, 0.59 and 0.87 LSB.
+1. Every stacked device, its mirrors and its bias replicas twice as wide, at the same lengths, so
+   every ratio holds: 0.55, 0.57 and 0.78 LSB, the best of the three, with carry_step at ss_hot
+   rising from 0.09 to 0.15 LSB.
+2. The same four times as wide: 1.14, 1.65 and 2.52 LSB. The IBIAS diode's drain then sits
+   further from the sinks' drains, and the middle of the curve bends more.
+3. Only the cascodes and their replicas, the PMOS four times and the NMOS twice as wide: 0.52,
+   0.58 and 0.83 LSB. With the PMOS load's shift resistor at 0.85 of its length as well, so that
+   the cascode takes the headroom that the load gives up, 0.51, 0.59 and 0.87 LSB.
 
-None reaches 0.5 LSB, and the second costs four times the PMOS cascode area for 8%, so the
-op-amp is left as it was and the crossing stays listed with 0.90 LSB. At the middle of the swing
+None reaches 0.5 LSB, and the first doubles the op-amp's area and the capacitance on its folding
+nodes for 14%, so the op-amp is left as it was and the crossing stays listed with 0.90 LSB. At the middle of the swing
 the gain is 331 and the NMOS side sets it (720 kohm against 3.4 Mohm on the PMOS side), and at
 the edge the NMOS cascode's gm/gds falls from 31 to 14. FIRST's INL scales with the inverse of the
 gain over the whole swing, so what would reach the row is a regulated (gain-boosted) cascode,
