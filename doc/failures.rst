@@ -236,23 +236,23 @@ ota, 0.899 on the schematic). At +-0.984 of full scale each output stands 0.246 
 two stacked devices on each side share 0.294 V, and 0.279 V when the output common mode is 20 mV
 high. The kit's PSP model gives the lv devices there a saturation voltage of 0.13 to 0.16 V even
 in weak inversion, about 4.5 kT/q at 85 C: an lv NMOS at 20 uA and L = 2u reads 0.159, 0.146,
-0.138 and 0.134 V at 32, 64, 128 and 256 um. Widening buys about 10 mV, not the 25 mV a device
-that the plan asks for. Three attempts followed, each run with gain_curve at ff_hot_low and
+0.138 and 0.134 V at 32, 64, 128 and 256 um. Widening buys about 10 mV, not the 25 mV for each
+device that the plan asks for. Three attempts followed, each run with gain_curve at ff_hot_low and
 ss_hot on the schematic (ideal 10 uA bias and common-mode hold, as the bench then stood), the
 INL given at the low, middle and high output common mode.
 
 1. Every stacked device, its mirrors and its bias replicas twice as wide, at the same lengths, so
    every ratio holds: 0.55, 0.57 and 0.78 LSB, the best of the three, with carry_step at ss_hot
    rising from 0.09 to 0.15 LSB.
-2. The same four times as wide: 1.14, 1.65 and 2.52 LSB. The IBIAS diode's drain then sits
-   further from the sinks' drains, and the middle of the curve bends more.
+2. The same four times as wide: 1.14, 1.65 and 2.52 LSB. The curve bends more in the middle
+   of the swing, for a cause that was not traced.
 3. Only the cascodes and their replicas, the PMOS four times and the NMOS twice as wide: 0.52,
    0.58 and 0.83 LSB. With the PMOS load's shift resistor at 0.85 of its length as well, so that
    the cascode takes the headroom that the load gives up, 0.51, 0.59 and 0.87 LSB.
 
 None reaches 0.5 LSB, and the first doubles the op-amp's area and the capacitance on its folding
-nodes for 14%, so the op-amp is left as it was and the crossing stays listed with 0.90 LSB. At the middle of the swing
-the gain is 331 and the NMOS side sets it (720 kohm against 3.4 Mohm on the PMOS side), and at
+nodes for 14%, so the op-amp is left as it was and the crossing stays listed with 0.90 LSB. At
+the middle of the swing the gain is 331 and the NMOS side sets it (720 kohm against 3.4 Mohm on the PMOS side), and at
 the edge the NMOS cascode's gm/gds falls from 31 to 14. FIRST's INL scales with the inverse of the
 gain over the whole swing, so what would reach the row is a regulated (gain-boosted) cascode,
 which is not built.
