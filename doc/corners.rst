@@ -141,11 +141,17 @@ The comparator meets its row there over fifty samples. FIRST's INL is still miss
 the op-amp's gain at the swing edge is lowest when fast transistors run hot at the low supply,
 and it stays listed in signoff/pending.
 
+gain_curve and ota_stb now take their bias and VCMI from the bias cell, and ota_stb the loop's own
+switches and FIRST's feedback factor. Rerun at ff_hot_low with ota extracted, gain_curve gives
+first_inl 0.919 LSB, still missed. Three attempts at more headroom for the stacked devices, run on
+the schematic, reached 0.78 LSB at best and are recorded in doc/failures.rst. ota_stb was not
+rerun at the crossings after that change.
+
 Mismatch
 --------
 
-comparator_offset runs 50 fixed-seed samples at every corner and offset_after_storage 20 at tt
-and ss_cold, both in the sign-off run. `make mismatch` runs adc_dc at ss_cold over five
+comparator_offset runs 50 fixed-seed samples at tt and offset_after_storage 20 at tt and
+ss_cold, both in the sign-off run. `make mismatch` runs adc_dc at ss_cold over five
 fixed-seed samples and writes each sample's max_err_lsb to build/mismatch/max_err_lsb.md.
 `make mismatch` has not been run yet: its 54 whole-converter conversions (five samples and the
 nominal run, nine conversions each) take about two hours of eight cores with ota and sccore

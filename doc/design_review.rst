@@ -215,10 +215,11 @@ and sccore drawn and extracted, recorded in the README.
    * - R18
      - Eight runs from rest are eight first conversions.
      - Serious
-     - adc_dc runs a ninth conversion pair, the lowest input then the highest, and takes power
-       over the second.
-     - repeat_err_lsb 0 at every corner (extracted, sign-off run of f7f7026), met within the
-       1 LSB of the bench.
+     - adc_dc converts its eight inputs as four pairs back to back from rest, four of them as
+       second conversions, and takes power over a second conversion.
+     - repeat_err_lsb was 0 at every corner in the sign-off run of f7f7026 (extracted). The pairs
+       now print second_err_lsb, the endpoint-fit error of the four second conversions, beside
+       max_err_lsb.
    * - R19
      - The first-transfer rows bound each loop alone.
      - Minor
@@ -235,3 +236,94 @@ and sccore drawn and extracted, recorded in the README.
      - adc_dc runs its nine conversions at once within the cores; the aim is 45 minutes.
      - 85 minutes for the whole sign-off run of f7f7026 on 8 cores with ota and sccore extracted
        and their fingers merged, against 111 minutes unmerged (listed).
+
+Findings of the third review
+----------------------------
+
+The drawn converter was read as netlists, benches, extracted netlists and sign-off logs. Figures
+marked loop_settle come from that bench with ota and sccore extracted, run outside CI on the
+commit that first carried the common-centroid array. The other figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R22
+     - The step at the first decision is unmeasured, and the drawn loops carry about 0.9 LSB of
+       DNL at +R/4.
+     - Serious
+     - loop_settle loads the residue with both comparators on the ladder and runs a d = 0 twin
+       with a reference loop of its own, and prints pass_step_lsb. The comparators' residue
+       switches open 1 ns after each edge, after the sampling set's top plates. The capacitor
+       array is common-centroid (R26).
+     - pass_step 0.898 LSB at tt with the old array, 0.254 at tt and 0.257 at ss_cold with the
+       new one, against 0.2 LSB: listed. The comparator switches are refuted as the cause
+       (-0.829 to -0.825 LSB); the array removed most of the step (doc/failures.rst).
+   * - R23
+     - The loop rows see no static pass error and watch one set per loop.
+     - Serious
+     - loop_settle runs two more half periods and prints pass_err_lsb, each residue against its
+       own inputs and the reference loop's gain on the same set, both sets of both loops.
+     - pass_error 0.185 LSB at tt and 0.418 LSB at ss_cold, met against 0.5 LSB.
+   * - R24
+     - The common mode is read in two of about twenty amplify phases.
+     - Serious
+     - adc_dc prints cm_dev_mv, the worst deviation at the end of every half period from FIRST to
+       the last decision in both conversions of every pair; project row conversion_cm.
+     - Single pairs outside CI on the old array: 5.6 mV at tt and 13.3 mV at ff_cold, against
+       20 mV. The sign-off run gives every corner.
+   * - R25
+     - No headroom for FIRST's swing at 1.08 V, fast and hot.
+     - Serious
+     - Not fixed. Three attempts at wider stacked devices and replicas reached 0.78 LSB at best on
+       the schematic; the lv devices' saturation voltage stays near 4.5 kT/q in weak inversion.
+       A gain-boosted cascode is what would reach the row.
+     - gain_curve at ff_hot_low with the bias cell: first_inl 0.919 LSB against 0.5 LSB, listed
+       (doc/corners.rst, doc/failures.rst).
+   * - R26
+     - The capacitor array is not common-centroid.
+     - Serious
+     - Each of Ca, Cb and Cf is two 0.25 pF half units, point-symmetric about each set's block
+       centre, p beside its n twin, a dummy ring and equal 3.7 um gaps, drawn net by net.
+     - signal_loop.toml DRC and LVS clean; top-plate wiring 24.3 fF on both sets (was 80 and 97
+       fF) and 5.6 fF on each summing node (was 43); tests/test_signal_loop.py checks the
+       centroids.
+   * - R27
+     - Block benches ran on ideal bias and stand-in switches.
+     - Moderate
+     - ota_stb, gain_curve and comp_offset take the bias cell; ota_stb takes the loop's switches
+       and judges FIRST as well as the conversion pass; a failed operating point now voids a run.
+     - ota_stb pm_deg, the worse of FIRST and the conversion pass, 80.3 at tt and 90.5 at
+       ss_cold; comp_offset 2.67 mV at tt, met.
+   * - R28
+     - The CMFB reference diode is at the wrong density.
+     - Moderate
+     - Not taken. The CMFB devices carry 12.6 uA, not 10 uA, because the tail gives 68 uA, so
+       the built diode's 1.25 uA/um matches what they carry. One finger at 1.0 uA/um moves the
+       output common mode 7 to 16 mV in an ideal-hold bench (doc/failures.rst).
+     - common_mode and conversion_cm in the sign-off run.
+   * - R29
+     - CMFB and storage pairs are not a-b-b-a, and the refresh plates sit beside the clocks.
+     - Minor
+     - Both pairs stand a-b-b-a. The refresh plates are not shielded: shielded, loop_settle read
+       20.08 mV of common mode at ff_cold, because the clock feedthrough had offset part of the
+       reference diode's error (doc/failures.rst).
+     - signal_loop.toml LVS; common_mode 14.35 mV at ff_cold with the plates as built.
+   * - R30
+     - Records say more than the runs.
+     - Minor
+     - The README takes its figures from one named sign-off run and marks first_inl as missed at
+       the crossing; comparator_offset is said to run at tt.
+     - README.
+   * - R31
+     - The layout script is a placer and channel router.
+     - Minor
+     - The array, its top plates, summing nodes and their switches are drawn explicitly. The other
+       switches and the drivers still go through the row placer, and the script grew from 744
+       to 908 lines.
+     - layout/signal_loop.py, partly done.

@@ -268,13 +268,28 @@ shared loop had understated the step by 0.07 LSB, so each twin now drives its ow
 The step is then -0.898 LSB, of which the difference between the two decisions' reference loops
 is 0.015 LSB.
 
-What is left is the signal loop's weight on P. On set B it takes P1 with 0.9964 of twice the
-reference loop's pass gain, while its gain on its own residue with d = 0 is 0.14% below twice that
-gain. On set A, in a run with one more half period, the two were 0.13% and 0.05% below. Linear
-charge transfer gives both weights the same capacitors, so the step comes from something that
-acts on P alone. The cause is not found, and pass_step stands unmet: 0.898 LSB at tt, and 0.277
-LSB at ss_cold with one reference loop for both twins. pass_error reads 0.719 LSB at tt and 0.384
-LSB at ss_cold in the same runs.
+On the old array the signal loop took P1 with 0.9964 of twice the reference loop's set B pass
+gain, while its gain on its own residue with d = 0 read 0.14% below twice that gain. A short deck
+of the first two passes, run outside CI at tt, split that further. It converts two inputs in the
+d = 0 twin, 0.129 and 0.065 V out of FIRST, so that the signal loop's pass gain and its fixed
+error can be told apart, and feeds three d = +1 loops from the real reference outputs, from an
+ideal copy of them and from a copy whose common mode is forced to VCM. On the old array the signal
+loop's gain on its residue was 1.97677 with a fixed error of 0.30 mV, so most of the 0.14% was that
+fixed error read as gain, and its weight on P was 1.97460, 1.97474 and 1.97471 from the three
+reference feeds. Neither the reference loop's load nor its common mode is therefore the cause.
+The same deck with sccore as a schematic gave a step of -0.27 LSB, and with the common-centroid
+array of layout/signal_loop.py extracted -0.24 LSB, against -0.88 LSB with the old array. The
+reference loop passes P on Cb alone while the signal loop uses Ca and Cb together, so a difference
+between Ca and Cb as drawn separates the two loops' gains, which recirculation cannot remove. The
+old array put Ca beside the dummy column and Cb two rows away, with bottom-plate wiring of 92.4
+and 86.9 fF on set A, and the new one gives Ca, Cb and Cf one centroid with 3.4 to 3.6 fF from
+each top plate to its own bottom plates. That reading is taken from these runs and the extracted
+wiring, not from a run that changes Ca alone.
+
+With the new array loop_settle reads pass_step 0.254 LSB at tt and 0.257 LSB at ss_cold, the
+sign reversed between the two, and pass_error 0.185 and 0.418 LSB (ota and sccore extracted,
+outside CI). The schematic shows the same 0.27 LSB, so the rest is not in the drawing, and its
+cause is not found. pass_step stays listed with these figures.
 
 The first run with that extra half period stopped at tt with 'timestep too small' 4.3 ns into it,
 after every figure it needed had been read, and a second one went through. That half period only

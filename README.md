@@ -27,7 +27,7 @@ last decision against zero completes the 1024 codes.
 | block | file | what it is |
 | --- | --- | --- |
 | ota | circuits/ota.sp | folded-cascode fully differential op-amp, PMOS input at VCMI, switched-capacitor CMFB on small devices of its own with a reference diode, offset storage through an auxiliary pair; drawn |
-| sccore | circuits/sccore.sp | capacitor sets A and B (three 0.5 pF cap_cmim units a side), 9u/18u bottom-plate switches, Cf reset, track and flip switches, summing-node reset, local drivers; drawn |
+| sccore | circuits/sccore.sp | capacitor sets A and B (Ca, Cb and Cf of 0.5 pF a side, each two 0.25 pF cap_cmim half units on one centroid), 9u/18u bottom-plate switches, Cf reset, track and flip switches, summing-node reset, local drivers; drawn |
 | comparator | circuits/comparator.sp | 100 fF input capacitors reset onto the threshold, PMOS preamplifier, latch, output latch |
 | bias | circuits/bias.sp | beta multiplier with start-up, op-amp and comparator currents, VCMI through a shunt buffer with a 20 uA source |
 | ladder | circuits/ladder.sp | rppd ladder for the +-R/4 thresholds, shorted for the last decision |
@@ -105,16 +105,22 @@ merged into one multi-finger instance (layout/merge_fingers.py, `make extracted`
 the merged netlist against the schematic and against Magic's capacitance. The devices and every
 wiring capacitor are the same, and a whole-converter conversion runs in about half the time.
 
-The drawn cells cover 76,308 um2 (ota, 276.0 by 276.5 um) and 126,320 um2 (sccore, 311.1 by
-406.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
+The drawn cells cover 77,412 um2 (ota, 276.0 by 280.5 um) and 94,660 um2 (sccore, 279.2 by
+339.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
 image about its axis, so every p net and its n twin see the same wiring, and the high-impedance
-nets run between VSS shields. doc/signal_loop_layout.png shows both cells.
+nets run between VSS shields. In sccore each side of each set holds its six half units in a 2 by 3
+block, each capacitor's two halves point-symmetric about the block's centre, so Ca, Cb and Cf share
+one centroid, with a dummy ring and 3.7 um gaps. The array and its top-plate and summing-node
+wiring are drawn net by net, which leaves 24.3 fF of wiring on every top plate of both sets and
+5.6 fF on each summing node (Magic's extraction). In ota the storage pair and the CMFB sinks stand
+a b b a. doc/signal_loop_layout.png shows both cells.
 
 Three faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
 is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
 op-amp's input quad, is caught by LVS. tests/faults/cmfb_reference.patch charges the CMFB refresh
-capacitors from the folding sinks' gate. It is drawn into the layout and moves the drawn loop's
-common mode to 71 mV at ss_cold, which the common_mode row of signoff/signal_loop.toml catches.
+capacitors from the folding sinks' gate. It is drawn into the layout and moves the drawn op-amp's
+output common mode to 74 mV at ss_cold on ota_cm, the op-amp alone from power-up with its CMFB
+clocks, which the ota_common_mode row of signoff/signal_loop.toml catches.
 Everything not yet met or built is listed in signoff/pending, which CI prints.
 doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
 doc/failures.rst the design failures met so far.
