@@ -261,15 +261,16 @@ commit that first carried the common-centroid array. The other figures name thei
        with a reference loop of its own, and prints pass_step_lsb. The comparators' residue
        switches open 1 ns after each edge, after the sampling set's top plates. The capacitor
        array is common-centroid (R26).
-     - pass_step 0.898 LSB at tt with the old array, 0.254 at tt and 0.257 at ss_cold with the
-       new one, against 0.2 LSB: listed. The comparator switches are refuted as the cause
+     - pass_step 0.898 LSB at tt with the old array, and 0.254, 0.144, 0.257 and 0.311 LSB at
+       tt, ss_hot, ss_cold and ff_cold with the new one, against 0.2 LSB: listed. The comparator switches are refuted as the cause
        (-0.829 to -0.825 LSB); the array removed most of the step (doc/failures.rst).
    * - R23
      - The loop rows see no static pass error and watch one set per loop.
      - Serious
      - loop_settle runs two more half periods and prints pass_err_lsb, each residue against its
        own inputs and the reference loop's gain on the same set, both sets of both loops.
-     - pass_error 0.185 LSB at tt and 0.418 LSB at ss_cold, met against 0.5 LSB.
+     - pass_error 0.185, 0.149, 0.418 and 0.248 LSB at tt, ss_hot, ss_cold and ff_cold, met
+       against 0.5 LSB.
    * - R24
      - The common mode is read in two of about twenty amplify phases.
      - Serious

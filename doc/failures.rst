@@ -286,9 +286,9 @@ and 86.9 fF on set A, and the new one gives Ca, Cb and Cf one centroid with 3.4 
 each top plate to its own bottom plates. That reading is taken from these runs and the extracted
 wiring, not from a run that changes Ca alone.
 
-With the new array loop_settle reads pass_step 0.254 LSB at tt and 0.257 LSB at ss_cold, the
-sign reversed between the two, and pass_error 0.185 and 0.418 LSB (ota and sccore extracted,
-outside CI). The schematic shows the same 0.27 LSB, so the rest is not in the drawing, and its
+With the new array loop_settle reads pass_step 0.254, 0.144, 0.257 and 0.311 LSB at tt, ss_hot,
+ss_cold and ff_cold, with the sign reversed at ss_cold, and pass_error 0.185, 0.149, 0.418 and
+0.248 LSB (ota and sccore extracted, outside CI). The schematic shows the same 0.27 LSB, so the rest is not in the drawing, and its
 cause is not found. pass_step stays listed with these figures.
 
 The first run with that extra half period stopped at tt with 'timestep too small' 4.3 ns into it,

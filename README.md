@@ -56,7 +56,9 @@ extracted in every bench, and the other cells as schematics. The drawn cells are
 their own in signoff/signal_loop.toml, on Magic's extraction as it comes. Every figure below comes
 from the sign-off run of commit f7f7026 on a clean clone (`.ci/run`), which took 85 minutes
 on 8 cores. adc.toml ended SIGNOFF OPEN, with only listed items failing, and signal_loop.toml
-ended SIGNOFF PASS.
+ended SIGNOFF PASS. That run predates the common-centroid array, the loop bench's twin and
+comparators, adc_dc's pairs and the block benches on the bias cell, so it describes the previous
+version of the drawn cells. The comparator_offset row runs at tt only.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -76,7 +78,7 @@ ended SIGNOFF PASS.
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
 | offset_after_storage (project) | 3 sigma at most 35 uV | 81 (-92) | | 66 (-68) | | extracted, 20 samples, mean plus (minus) 3 sigma | pending |
 | carry_step (project) | at most 0.2 LSB | | 0.097 | 0.062 | | extracted | met |
-| first_inl (project) | at most 0.5 LSB | 0.032 | 0.340 | 0.045 | 0.054 | extracted | met |
+| first_inl (project) | at most 0.5 LSB | 0.032 | 0.340 | 0.045 | 0.054 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90, listed) |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
 | model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
@@ -87,8 +89,24 @@ devices do, while its threshold and mobility terms scale with the total area eit
 loop_settle figure comes from one run a corner, from rest with the 3 us reset. In
 signal_loop.toml the drawn loop alone reads the same figures at ss_cold.
 
-adc_dc at tt converts the eight DC inputs (differential volts) to these codes, and the lowest then
-the highest input back to back within one code of them (repeat_err_lsb 0 at every corner):
+The rows that this version adds were run outside CI on commit de43d00, one run a corner, with
+ota and sccore extracted (loop_settle from rest, and single adc_dc pairs for conversion_cm):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| pass_step (project) | at most 0.2 LSB | 0.254 | 0.144 | 0.257 | 0.311 | pending |
+| pass_error (project) | at most 0.5 LSB | 0.185 | 0.149 | 0.418 | 0.248 | met |
+| common_mode (project) | at most 20 mV | 6.0 | 2.3 | 7.0 | 14.3 | met |
+| conversion_cm (project) | at most 20 mV | 5.6 | | | 13.3 | one pair each, on the previous array |
+| first_inl at ff, 1.08 V, 85 C | at most 0.5 LSB | | | | | 0.919 with the bias cell, pending |
+
+pass_step was 0.898 LSB at tt before the array became common-centroid (doc/failures.rst). The
+sign-off run of this version gives every row at every corner.
+
+In the sign-off run of f7f7026, adc_dc at tt converted the eight DC inputs (differential volts)
+to these codes, and the lowest then the highest input back to back within one code of them
+(repeat_err_lsb 0 at every corner). adc_dc now converts the inputs as four pairs from rest and
+prints second_err_lsb for the four second conversions in place of repeat_err_lsb.
 
 | input (V) | -0.492 | -0.3461 | -0.2087 | -0.0702 | +0.0693 | +0.2081 | +0.3472 | +0.492 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
