@@ -141,11 +141,81 @@ The comparator meets its row there over fifty samples. FIRST's INL is still miss
 the op-amp's gain at the swing edge is lowest when fast transistors run hot at the low supply,
 and it stays listed in signoff/pending.
 
-gain_curve and ota_stb now take their bias and VCMI from the bias cell, and ota_stb the loop's own
-switches and FIRST's feedback factor. Rerun at ff_hot_low with ota extracted, gain_curve gives
-first_inl 0.919 LSB, still missed. Three attempts at more headroom for the stacked devices, run on
-the schematic, reached 0.78 LSB at best and are recorded in doc/failures.rst. ota_stb was not
-rerun at the crossings after that change.
+gain_curve, ota_stb and comp_offset now take their bias and VCMI from the bias cell, ota_stb the
+loop's own switches and FIRST's feedback factor, and loop_settle carries the comparators, the
+d = 0 twin and the common-centroid array. These four benches were run again at the three
+crossings on commit 3645358 with ota and sccore extracted (`signoff sim corners/crossings.toml
+loop_settle ota_stb gain_curve comp_offset --corner ff_hot_low,ss_bcs,ff_wcs --samples 50`, run
+outside CI, one run a crossing and 50 samples for comp_offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - Result
+   * - ota_stb
+     - pm_deg, cm_pm_deg
+     - 78.2, 87.9
+     - 84.8, 90.6
+     - 80.5, 87.0
+     - met (55 deg)
+   * - ota_stb
+     - gain_mid_db, gain_edge_db
+     - 50.7, 36.7
+     - 53.8, 52.3
+     - 56.5, 55.7
+     - recorded
+   * - gain_curve
+     - carry_step_lsb
+     - 0.048
+     - 0.055
+     - 0.069
+     - met (0.2 LSB)
+   * - gain_curve
+     - first_inl_lsb
+     - 0.901
+     - 0.044
+     - 0.017
+     - missed at ff_hot_low (0.5 LSB), listed
+   * - comp_offset, 50 samples
+     - offset_mv sigma (mean)
+     - 3.02 (-0.56)
+     - 2.56 (-2.47)
+     - 2.82 (-0.07)
+     - met (5 mV)
+   * - loop_settle
+     - sig_err_lsb, out_cm_mv, vcmi_dev_mv
+     - 0.0055, 2.5, 0.79
+     - 0.0006, 8.4, 0.24
+     - stopped
+     - met where run
+   * - loop_settle
+     - first_transfer_err_pct, first_ratio_err_pct
+     - 0.79, 0.146
+     - 0.52, 0.050
+     - stopped
+     - met where run
+   * - loop_settle
+     - pass_step_lsb, pass_err_lsb
+     - 0.389, 0.262
+     - 0.271, 0.482
+     - stopped
+     - pass_step missed at both (0.2 LSB), listed
+
+The comparator's sigma is the sample deviation of the 50 runs' offset_mv, worked out from their
+logs: --samples also drew mismatch samples of loop_settle, so the command was stopped once the
+comparator's runs had ended, before it printed its table. At ff_wcs loop_settle stopped
+with 'timestep too small' at 8.27 us, 20 ns after the clock edge that starts the measured half
+period, with Newton failing at the supply node. The earlier run there did not finish within 30
+minutes, so that crossing has no loop figures. FIRST's INL stays missed at ff_hot_low, because the
+op-amp's gain at the swing edge is lowest when fast transistors run hot at the low supply. Three
+attempts at more headroom for the stacked devices, run on the schematic, reached 0.78 LSB at best
+and are recorded in doc/failures.rst. The step at the first decision reads 0.389 and 0.271 LSB
+at the two crossings that ran, in line with 0.144 to 0.311 LSB at the sign-off corners.
 
 Mismatch
 --------

@@ -262,8 +262,11 @@ commit that first carried the common-centroid array. The other figures name thei
        switches open 1 ns after each edge, after the sampling set's top plates. The capacitor
        array is common-centroid (R26).
      - pass_step 0.898 LSB at tt with the old array, and 0.254, 0.144, 0.257 and 0.311 LSB at
-       tt, ss_hot, ss_cold and ff_cold with the new one, against 0.2 LSB: listed. The comparator switches are refuted as the cause
-       (-0.829 to -0.825 LSB); the array removed most of the step (doc/failures.rst).
+       tt, ss_hot, ss_cold and ff_cold with the new one, against 0.2 LSB: listed. The comparator
+       switches are refuted as the cause (-0.829 to -0.825 LSB); the array removed most of the
+       step. The rest is the input pair's gate-drain coupling, shown by ideal op-amps (+0.002 LSB)
+       and by that coupling added back (-0.310 LSB); a short across the outputs between phases
+       gives 0.041 LSB on the schematic at tt and is not drawn yet (doc/failures.rst).
    * - R23
      - The loop rows see no static pass error and watch one set per loop.
      - Serious
@@ -284,7 +287,7 @@ commit that first carried the common-centroid array. The other figures name thei
      - Not fixed. Three attempts at wider stacked devices and replicas reached 0.78 LSB at best on
        the schematic; the lv devices' saturation voltage stays near 4.5 kT/q in weak inversion.
        A gain-boosted cascode is what would reach the row.
-     - gain_curve at ff_hot_low with the bias cell: first_inl 0.919 LSB against 0.5 LSB, listed
+     - gain_curve at ff_hot_low with the bias cell: first_inl 0.901 LSB against 0.5 LSB on commit 3645358, listed
        (doc/corners.rst, doc/failures.rst).
    * - R26
      - The capacitor array is not common-centroid.

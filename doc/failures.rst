@@ -288,8 +288,33 @@ wiring, not from a run that changes Ca alone.
 
 With the new array loop_settle reads pass_step 0.254, 0.144, 0.257 and 0.311 LSB at tt, ss_hot,
 ss_cold and ff_cold, with the sign reversed at ss_cold, and pass_error 0.185, 0.149, 0.418 and
-0.248 LSB (ota and sccore extracted, outside CI). The schematic shows the same 0.27 LSB, so the rest is not in the drawing, and its
-cause is not found. pass_step stays listed with these figures.
+0.248 LSB (ota and sccore extracted, outside CI). The schematic shows the same step, so the rest is
+not in the drawing.
+
+The rest is in the op-amp. Runs outside CI at tt, every cell a schematic, found it. loop_settle
+itself read -0.318 LSB. A cut-down deck with the main loop, the twin and a reference loop for
+each read -0.284 LSB at the bench's reading instant, -0.285 on the stretched final values and
+-0.286 at 200 ns, so the residues are settled where they are read. The same deck with every
+op-amp replaced by a one-pole source of gain 1e4 and 300 MHz, its common mode held at VCM, read
++0.002 LSB. Adding to that deck 25 fF from each op-amp input to a node that follows its own output
+side by 2.5% brought the step back at -0.310 LSB. The 2.5% is what the real op-amp's folding
+nodes moved against the output in the first deck, and 25 fF is about the gate-drain overlap of an
+80 um input device. So the input pair's gate-drain capacitance couples into each summing node a
+charge that follows the output's change within a pass, and a pass loses a fraction e of that
+change. A pass starts from the output that the last pass left. A reference pass moves little (P1
+0.2478 V to P2 0.2459 V), while the signal pass moves from 0.125 V to -0.2345 V with d = +1 and to
++0.2566 V with d = 0. With e = 0.128% the signal loop's weight on P becomes 1/(1 + e) of twice the
+reference loop's gain and its gain on its own residue (1 + e/2)/(1 + e), which gives the 0.99872 and
+0.99936 that the bench read. One term explains both.
+
+The cure is to start every pass of both loops from zero. A transmission gate between the op-amp's
+outputs, closed while the summing nodes are reset between phases outside TRACK, makes each pass's
+change equal to its final value, so the loss becomes e times the final output in both loops and
+joins the gain that recirculation cancels (the reference loop's set B gain fell from 99.204% to
+99.064%). loop_settle on the schematic at tt then read pass_step 0.041 LSB, pass_error 0.047 LSB,
+signal settling 0.0012 LSB, common mode 2.2 mV and first transfer 0.48%. The gate sits between the
+two outputs, where the layout script's mirrored rows do not yet place a device, so it is not drawn
+and not in circuits/sccore.sp. Until it is, pass_step stays listed with the figures above.
 
 The first run with that extra half period stopped at tt with 'timestep too small' 4.3 ns into it,
 after every figure it needed had been read, and a second one went through. That half period only
