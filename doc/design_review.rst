@@ -265,8 +265,9 @@ commit that first carried the common-centroid array. The other figures name thei
        tt, ss_hot, ss_cold and ff_cold with the new one, against 0.2 LSB: listed. The comparator
        switches are refuted as the cause (-0.829 to -0.825 LSB); the array removed most of the
        step. The rest is the input pair's gate-drain coupling, shown by ideal op-amps (+0.002 LSB)
-       and by that coupling added back (-0.310 LSB); a short across the outputs between phases
-       gives 0.041 LSB on the schematic at tt and is not drawn yet (doc/failures.rst).
+       and by that coupling added back (-0.310 LSB). A short across the outputs between phases
+       gives 0.041 LSB at tt but 0.247 LSB at ss_cold on the schematic, so it is not taken
+       (doc/failures.rst).
    * - R23
      - The loop rows see no static pass error and watch one set per loop.
      - Serious

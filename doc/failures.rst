@@ -312,9 +312,16 @@ outputs, closed while the summing nodes are reset between phases outside TRACK, 
 change equal to its final value, so the loss becomes e times the final output in both loops and
 joins the gain that recirculation cancels (the reference loop's set B gain fell from 99.204% to
 99.064%). loop_settle on the schematic at tt then read pass_step 0.041 LSB, pass_error 0.047 LSB,
-signal settling 0.0012 LSB, common mode 2.2 mV and first transfer 0.48%. The gate sits between the
-two outputs, where the layout script's mirrored rows do not yet place a device, so it is not drawn
-and not in circuits/sccore.sp. Until it is, pass_step stays listed with the figures above.
+signal settling 0.0012 LSB, common mode 2.2 mV and first transfer 0.48%. At ss_cold the same
+schematic read pass_step 0.247 LSB and pass_error 0.280 LSB, with the signal loop now consistent
+with itself (weight on P 1.98413, gain on its residue 1.98401). What is left there sits in the
+reference loops: their set B pass gains read 0.99130 and 0.99090 against 0.99207 on set A, and
+their P2 differ by 99 uV with the signal loop's second decision. That fits a reference pass that
+does not settle from zero under the signal loop's load, which no run has yet shown, and ss_cold
+was not run on the schematic without the short. The short therefore does not meet the row at every
+corner, and it is neither drawn nor in circuits/sccore.sp, where its gate between the two outputs
+would also need a place in the layout script's mirrored rows. pass_step stays listed with the
+extracted figures above.
 
 The first run with that extra half period stopped at tt with 'timestep too small' 4.3 ns into it,
 after every figure it needed had been read, and a second one went through. That half period only
