@@ -221,9 +221,65 @@ Mismatch
 --------
 
 comparator_offset runs 50 fixed-seed samples at tt and offset_after_storage 20 at tt and
-ss_cold, both in the sign-off run. `make mismatch` runs adc_dc at ss_cold over five
-fixed-seed samples and writes each sample's max_err_lsb to build/mismatch/max_err_lsb.md.
-`make mismatch` has not been run yet: its 54 whole-converter conversions (five samples and the
-nominal run, nine conversions each) take about two hours of eight cores with ota and sccore
-extracted. It stays listed in
-signoff/pending.
+ss_cold, both in the sign-off run. `make mismatch` runs adc_dc at ss_cold, its four back-to-back
+pairs from rest, for the nominal circuit and five fixed-seed mismatch samples, and writes each
+sample's max_err_lsb to build/mismatch/max_err_lsb.md. It was run once outside CI on commit
+3645358, with ota and sccore extracted, 24 pair runs on eight cores in 110 minutes beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - max_err_lsb
+     - first_err_lsb
+     - second_err_lsb
+     - cm_dev_mv
+     - power_mw
+     - codes 7 and 8
+   * - nominal
+     - 0.374
+     - 0.450
+     - 0.439
+     - 7.38
+     - 0.409
+     - 868, 1017
+   * - sample 1
+     - 0.773
+     - 0.334
+     - 0.439
+     - 6.20
+     - 0.406
+     - 869, 1017
+   * - sample 2
+     - 0.869
+     - 0.450
+     - 0.318
+     - 6.23
+     - 0.412
+     - 868, 1016
+   * - sample 3
+     - 0.374
+     - 0.450
+     - 0.439
+     - 16.46
+     - 0.416
+     - 868, 1017
+   * - sample 4
+     - 0.773
+     - 0.334
+     - 0.439
+     - 5.05
+     - 0.420
+     - 869, 1017
+   * - sample 5
+     - 0.773
+     - 0.334
+     - 0.439
+     - 12.87
+     - 0.401
+     - 869, 1017
+
+Every sample meets dc_inputs (2 LSB) and conversion_cm (20 mV). Codes 1 to 6 are 6, 156, 297,
+439, 583 and 725 in all six runs, and the samples move only codes 7 and 8, by one code, so five
+samples of eight DC codes do not resolve a DNL of a fraction of an LSB. That is the model's part.
+Of the figures, the common mode spreads most, from 5.1 to 16.5 mV over the samples.
