@@ -215,7 +215,7 @@ minutes, so that crossing has no loop figures. FIRST's INL stays missed at ff_ho
 op-amp's gain at the swing edge is lowest when fast transistors run hot at the low supply. Three
 attempts at more headroom for the stacked devices, run on the schematic, reached 0.78 LSB at best
 and are recorded in doc/failures.rst. The step at the first decision reads 0.389 and 0.271 LSB
-at the two crossings that ran, in line with 0.144 to 0.311 LSB at the sign-off corners.
+at the two crossings that ran, in line with 0.145 to 0.305 LSB at the sign-off corners (sign-off run of 6cd6e49).
 
 Mismatch
 --------

@@ -261,8 +261,9 @@ commit that first carried the common-centroid array. The other figures name thei
        with a reference loop of its own, and prints pass_step_lsb. The comparators' residue
        switches open 1 ns after each edge, after the sampling set's top plates. The capacitor
        array is common-centroid (R26).
-     - pass_step 0.898 LSB at tt with the old array, and 0.254, 0.144, 0.257 and 0.311 LSB at
-       tt, ss_hot, ss_cold and ff_cold with the new one, against 0.2 LSB: listed. The comparator
+     - pass_step 0.898 LSB at tt with the old array, and 0.253, 0.145, 0.259 and 0.305 LSB at
+       tt, ss_hot, ss_cold and ff_cold with the new one in the sign-off run of 6cd6e49, against
+       0.2 LSB: listed. The comparator
        switches are refuted as the cause (-0.829 to -0.825 LSB); the array removed most of the
        step. The rest is the input pair's gate-drain coupling, shown by ideal op-amps (+0.002 LSB)
        and by that coupling added back (-0.310 LSB). A short across the outputs between phases
@@ -273,15 +274,16 @@ commit that first carried the common-centroid array. The other figures name thei
      - Serious
      - loop_settle runs two more half periods and prints pass_err_lsb, each residue against its
        own inputs and the reference loop's gain on the same set, both sets of both loops.
-     - pass_error 0.185, 0.149, 0.418 and 0.248 LSB at tt, ss_hot, ss_cold and ff_cold, met
-       against 0.5 LSB.
+     - pass_error 0.183, 0.154, 0.430 and 0.204 LSB at tt, ss_hot, ss_cold and ff_cold in the
+       sign-off run of 6cd6e49, met against 0.5 LSB.
    * - R24
      - The common mode is read in two of about twenty amplify phases.
      - Serious
      - adc_dc prints cm_dev_mv, the worst deviation at the end of every half period from FIRST to
        the last decision in both conversions of every pair; project row conversion_cm.
-     - Single pairs outside CI on the old array: 5.6 mV at tt and 13.3 mV at ff_cold, against
-       20 mV. The sign-off run gives every corner.
+     - conversion_cm 5.9, 0.66, 7.4 and 13.7 mV at tt, ss_hot, ss_cold and ff_cold in the
+       sign-off run of 6cd6e49, met against 20 mV; 5.1 to 16.5 mV over five mismatch samples at
+       ss_cold (doc/corners.rst).
    * - R25
      - No headroom for FIRST's swing at 1.08 V, fast and hot.
      - Serious
@@ -324,7 +326,7 @@ commit that first carried the common-centroid array. The other figures name thei
      - Minor
      - The README takes its figures from one named sign-off run and marks first_inl as missed at
        the crossing; comparator_offset is said to run at tt.
-     - README.
+     - README, from the sign-off run of 6cd6e49 on a clean clone (74 minutes on 8 cores).
    * - R31
      - The layout script is a placer and channel router.
      - Minor

@@ -169,6 +169,11 @@ ns, with which the same tt run and the ff_cold run both go through. To pay for t
 it runs once: the measured half period is stretched by 1 us in the same run, and every reading
 except the final values falls before the edge that the stretch removes.
 
+With the comparators and the twin in the bench, loop_settle at the ff, 1.32 V, -40 C crossing with
+wcs passives still stops with 'timestep too small' at 8.27 us, 20 ns after the edge that starts the
+measured half period, with Newton failing at the supply node (commit 3645358, extracted). That
+crossing lies outside the sign-off corners, and it has no loop figures (doc/corners.rst).
+
 Offset left after storage above 35 uV
 -------------------------------------
 offset_storage read 3 sigma of 111 uV at tt and 72 uV at ss_cold over 20 samples against the

@@ -54,69 +54,69 @@ last decision against zero completes the 1024 codes.
 The whole converter is signed off in signoff/adc.toml with ota and sccore drawn and simulated
 extracted in every bench, and the other cells as schematics. The drawn cells are also judged on
 their own in signoff/signal_loop.toml, on Magic's extraction as it comes. Every figure below comes
-from the sign-off run of commit f7f7026 on a clean clone (`.ci/run`), which took 85 minutes
-on 8 cores. adc.toml ended SIGNOFF OPEN, with only listed items failing, and signal_loop.toml
-ended SIGNOFF PASS. That run predates the common-centroid array, the loop bench's twin and
-comparators, adc_dc's pairs and the block benches on the bias cell, so it describes the previous
-version of the drawn cells. The comparator_offset row runs at tt only.
+from the sign-off run of commit 6cd6e49 on a clean clone (`.ci/run` with an empty HOME), which took
+74 minutes on 8 cores. adc.toml ended SIGNOFF OPEN, with only listed items failing, and
+signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_inputs_tt | at most 2 LSB | 0.77 | | | | extracted | met |
-| dc_inputs | at most 2 LSB | 0.77 | 1.48 | 0.77 | 1.05 | extracted | met |
-| opamp_pm | at least 55 deg | 85.3 | 85.9 | 87.5 | 84.7 | extracted | met |
-| opamp_cm_pm | at least 55 deg | 79.1 | 79.5 | 77.2 | 78.4 | extracted | met |
-| signal_loop_settling | at most 0.5 LSB | 0.0051 | 0.135 | 0.015 | 0.0006 | extracted | met |
-| reference_loop_settling | at most 0.5 LSB | 0.0001 | 0.011 | 0.0011 | 0.0004 | extracted | met |
-| common_mode (project) | at most 20 mV | 5.7 | 2.1 | 6.5 | 14.0 | extracted | met |
-| vcmi (project) | at most 15 mV | 0.45 | 3.6 | 1.03 | 0.15 | extracted | met |
-| first_transfer (project) | at most 2% | 0.60 | 0.77 | 0.52 | 0.50 | extracted | met |
-| first_ratio (project) | at most 1% | 0.034 | 0.041 | 0.015 | 0.036 | extracted | met |
-| comparator_offset | sigma at most 5 mV | 2.76 (50 samples) | | | | schematic | met |
+| dc_inputs_tt | at most 2 LSB | 0.69 | | | | extracted | met |
+| dc_inputs | at most 2 LSB | 0.69 | 0.61 | 0.37 | 0.77 | extracted | met |
+| conversion_cm (project) | at most 20 mV | 5.9 | 0.66 | 7.4 | 13.7 | extracted | met |
+| opamp_pm | at least 55 deg | 80.3 | 83.4 | 90.4 | 78.4 | extracted | met |
+| opamp_cm_pm | at least 55 deg | 88.2 | 89.5 | 91.6 | 87.1 | extracted | met |
+| signal_loop_settling | at most 0.5 LSB | 0.0012 | 0.071 | 0.0059 | 0.0016 | extracted | met |
+| reference_loop_settling | at most 0.5 LSB | 0.0001 | 0.0061 | 0.0004 | 0.0004 | extracted | met |
+| common_mode (project) | at most 20 mV | 6.0 | 2.4 | 7.0 | 14.3 | extracted | met |
+| vcmi (project) | at most 15 mV | 0.58 | 3.5 | 0.88 | 0.22 | extracted | met |
+| first_transfer (project) | at most 2% | 0.51 | 0.68 | 0.45 | 0.42 | extracted | met |
+| first_ratio (project) | at most 1% | 0.039 | 0.071 | 0.042 | 0.039 | extracted | met |
+| pass_step (project) | at most 0.2 LSB | 0.253 | 0.145 | 0.259 | 0.305 | extracted | missed at three corners, pending |
+| pass_error (project) | at most 0.5 LSB | 0.183 | 0.154 | 0.430 | 0.204 | extracted | met |
+| comparator_offset | sigma at most 5 mV | 2.67 (50 samples) | | | | schematic | met |
 | power | at most 1.0 mW | 0.55 | | | | extracted | met |
 | bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 81 (-92) | | 66 (-68) | | extracted, 20 samples, mean plus (minus) 3 sigma | pending |
-| carry_step (project) | at most 0.2 LSB | | 0.097 | 0.062 | | extracted | met |
-| first_inl (project) | at most 0.5 LSB | 0.032 | 0.340 | 0.045 | 0.054 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90, listed) |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 64 (-79) | | 65 (-71) | | extracted, 20 samples, mean plus (minus) 3 sigma | pending |
+| carry_step (project) | at most 0.2 LSB | | 0.104 | 0.065 | | extracted | met |
+| first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90, listed) |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
 | model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
-Extracted means ota and sccore drawn and extracted, with the other cells as schematics. The op-amp
-offset after storage was 124 and 93 uV in the run of c52de74 on Magic's unmerged netlist. A merged
+In signal_loop.toml the drawn loop alone reads opamp_pm 79.8, 82.8, 89.5 and 78.0 deg and
+ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at the four corners, and at ss_cold signal settling
+0.0089 LSB, common mode 6.95 mV, first transfer 0.47% and first ratio 0.034%.
+
+Extracted means ota and sccore drawn and extracted, with the other cells as schematics. A merged
 device takes one draw of width and length for all its fingers, as the schematic's multi-finger
 devices do, while its threshold and mobility terms scale with the total area either way. Each
-loop_settle figure comes from one run a corner, from rest with the 3 us reset. In
-signal_loop.toml the drawn loop alone reads the same figures at ss_cold.
+loop_settle figure comes from one run a corner, from rest with the 3 us reset.
 
-The rows that this version adds were run outside CI on commit de43d00, one run a corner, with
-ota and sccore extracted (loop_settle from rest, and single adc_dc pairs for conversion_cm):
-
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| pass_step (project) | at most 0.2 LSB | 0.254 | 0.144 | 0.257 | 0.311 | pending |
-| pass_error (project) | at most 0.5 LSB | 0.185 | 0.149 | 0.418 | 0.248 | met |
-| common_mode (project) | at most 20 mV | 6.0 | 2.3 | 7.0 | 14.3 | met |
-| conversion_cm (project) | at most 20 mV | 5.6 | | | 13.3 | one pair each, on the previous array |
-| first_inl at ff, 1.08 V, 85 C | at most 0.5 LSB | | | | | 0.919 with the bias cell, pending |
-
-pass_step was 0.898 LSB at tt before the array became common-centroid (doc/failures.rst). The
-sign-off run of this version gives every row at every corner.
-
-In the sign-off run of f7f7026, adc_dc at tt converted the eight DC inputs (differential volts)
-to these codes, and the lowest then the highest input back to back within one code of them
-(repeat_err_lsb 0 at every corner). adc_dc now converts the inputs as four pairs from rest and
-prints second_err_lsb for the four second conversions in place of repeat_err_lsb.
+adc_dc converts the eight DC inputs (differential volts) as four pairs from rest, the lowest then
+the highest, and so on across the range. In the sign-off run the codes at tt were these, and at
+the other corners no code moved by more than one.
 
 | input (V) | -0.492 | -0.3461 | -0.2087 | -0.0702 | +0.0693 | +0.2081 | +0.3472 | +0.492 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| code | 6 | 156 | 297 | 440 | 583 | 726 | 869 | 1017 |
+| code | 6 | 156 | 297 | 439 | 583 | 726 | 868 | 1017 |
+
+The four second conversions alone fit within 0.32 to 0.66 LSB and the four first ones within 0.33
+to 0.66 LSB across the corners, so the second conversions show no larger error than the first. `make mismatch` converts the same pairs at ss_cold for the nominal circuit and five
+fixed-seed samples: every sample meets dc_inputs (0.37 to 0.87 LSB) and conversion_cm (5.1 to
+16.5 mV), and only codes 7 and 8 move, by one code (doc/corners.rst, run outside CI on commit
+3645358, whose circuits this version keeps).
+
+pass_step, the DNL that the first pass writes at +R/4, misses 0.2 LSB at tt, ss_cold and ff_cold.
+The input pair's gate-drain capacitance couples into each summing node a charge that follows the
+output's change within a pass. A signal pass starts from the last residue while a reference pass
+hardly moves, so the two loops lose different fractions there, and recirculation cannot cancel
+that difference (doc/failures.rst). The step was 0.898 LSB at tt before the capacitor array became
+common-centroid.
 
 In the sign-off run of commit c52de74 the extracted converter missed dc_inputs by a step at the
-major carry, 3.21 to 5.79 LSB, against 0.77 to 1.48 LSB now. Set B's top switches closed while
-the summing-node reset still held the summing nodes, which took differential charge from the
-floating top plates of the drawn array. Both sets now close their top switches one gate after the reset lets go
-(doc/failures.rst).
+major carry, 3.21 to 5.79 LSB. Set B's top switches closed while the summing-node reset still held
+the summing nodes, which took differential charge from the floating top plates of the drawn array.
+Both sets now close their top switches one gate after the reset lets go (doc/failures.rst).
 
 The sign-off simulates Magic's extraction of ota and sccore with each device's parallel fingers
 merged into one multi-finger instance (layout/merge_fingers.py, `make extracted`). signoff checks
@@ -165,4 +165,5 @@ the sequencer's reset for 3 us, the start-up time (the bias is up 1.54 us after 
 ss_cold, and the CMFB halves what is left of its error every period after that). No bench puts an
 .ic or nodeset on a node inside the IP.
 
-CI is `.ci/run`. It installs pytest, prints signoff/pending and calls `make test`.
+CI is `.ci/run`. It installs pytest, prints signoff/pending and calls `make test`. On a clean
+clone of commit 6cd6e49 with an empty HOME it took 74 minutes on 8 cores.
