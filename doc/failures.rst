@@ -303,8 +303,8 @@ each read -0.284 LSB at the bench's reading instant, -0.285 on the stretched fin
 op-amp replaced by a one-pole source of gain 1e4 and 300 MHz, its common mode held at VCM, read
 +0.002 LSB. Adding to that deck 25 fF from each op-amp input to a node that follows its own output
 side by 2.5% brought the step back at -0.310 LSB. The 2.5% is what the real op-amp's folding
-nodes moved against the output in the first deck, and 25 fF is about the gate-drain overlap of an
-80 um input device. So the input pair's gate-drain capacitance couples into each summing node a
+nodes moved against the output in the first deck. The 25 fF was not compared with the kit
+model's gate-drain capacitance of the 80 um input devices. So the input pair's gate-drain capacitance couples into each summing node a
 charge that follows the output's change within a pass, and a pass loses a fraction e of that
 change. A pass starts from the output that the last pass left. A reference pass moves little (P1
 0.2478 V to P2 0.2459 V), while the signal pass moves from 0.125 V to -0.2345 V with d = +1 and to
