@@ -79,7 +79,7 @@ signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only.
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
 | offset_after_storage (project) | 3 sigma at most 35 uV | 64 (-79) | | 65 (-71) | | extracted, 20 samples, mean plus (minus) 3 sigma | pending |
 | carry_step (project) | at most 0.2 LSB | | 0.104 | 0.065 | | extracted | met |
-| first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90, listed) |
+| first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90 on 3645358, doc/corners.rst), listed |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
 | model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
 
@@ -101,8 +101,9 @@ the other corners no code moved by more than one.
 | code | 6 | 156 | 297 | 439 | 583 | 726 | 868 | 1017 |
 
 The four second conversions alone fit within 0.32 to 0.66 LSB and the four first ones within 0.33
-to 0.66 LSB across the corners, so the second conversions show no larger error than the first. `make mismatch` converts the same pairs at ss_cold for the nominal circuit and five
-fixed-seed samples: every sample meets dc_inputs (0.37 to 0.87 LSB) and conversion_cm (5.1 to
+to 0.66 LSB across the corners, so the second conversions show no larger error than the first.
+`make mismatch` converts the same pairs at ss_cold for the nominal circuit and five fixed-seed
+samples: every sample meets dc_inputs (0.37 to 0.87 LSB) and conversion_cm (5.1 to
 16.5 mV), and only codes 7 and 8 move, by one code (doc/corners.rst, run outside CI on commit
 3645358, whose circuits this version keeps).
 
@@ -165,5 +166,5 @@ the sequencer's reset for 3 us, the start-up time (the bias is up 1.54 us after 
 ss_cold, and the CMFB halves what is left of its error every period after that). No bench puts an
 .ic or nodeset on a node inside the IP.
 
-CI is `.ci/run`. It installs pytest, prints signoff/pending and calls `make test`. On a clean
-clone of commit 6cd6e49 with an empty HOME it took 74 minutes on 8 cores.
+CI is `.ci/run`. It installs pytest, prints signoff/pending and calls `make test`. Its time on a
+clean clone is given under Results.
