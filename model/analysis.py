@@ -1,5 +1,4 @@
-"""Static and dynamic figures of the converter model: codes for DC inputs, transition levels, DNL,
-endpoint-fit INL, missing codes, yield over mismatch instances and SNDR."""
+"""Figures of the converter model for the model bench, each from fixed seeds."""
 import numpy as np
 
 from model.converter import check_parameters, convert, draw_instances, nominal_instance, reference_levels
@@ -29,9 +28,9 @@ def ideal_codes(inputs, reference):
     return np.clip(512 + np.floor(np.asarray(inputs, dtype=float) / step), 0, CODES - 1).astype(np.int64)
 
 
-def codes_for_inputs(parameters, inputs, recirculate=True):
+def codes_for_inputs(parameters, inputs, recirculate=True, **curves):
     """Codes of the nominal instance, without mismatch or noise, for DC inputs."""
-    instance = nominal_instance(parameters)
+    instance = nominal_instance(parameters, **curves)
     return convert(instance, np.asarray(inputs, dtype=float), recirculate=recirculate)
 
 
@@ -106,21 +105,22 @@ def passing(result, limit=DNL_LIMIT):
     return (worst(result["dnl"]) <= limit) & (result["missing"] == 0)
 
 
-def dnl_yield_pct(parameters, count=INSTANCES, seed=SEED, recirculate=True, limit=DNL_LIMIT):
-    """Share of fixed-seed mismatch instances with |DNL| within the limit and no missing code."""
-    instances = draw_instances(parameters, count, seed)
+def dnl_yield_pct(parameters, count=INSTANCES, seed=SEED, recirculate=True, limit=DNL_LIMIT, **curves):
+    """Share of fixed-seed mismatch instances with |DNL| within the limit and no missing code.
+    signal_curve and reference_curve name the op-amp curve of each loop, "opamp" by default."""
+    instances = draw_instances(parameters, count, seed, **curves)
     result = linearity(code_widths(instances, recirculate))
     return 100.0 * np.count_nonzero(passing(result, limit)) / count, result
 
 
-def baseline_yield_pct(parameters, count=INSTANCES, seed=SEED, limit=DNL_LIMIT):
+def baseline_yield_pct(parameters, count=INSTANCES, seed=SEED, limit=DNL_LIMIT, **curves):
     """The same for the plain flip-around converter on the same instances."""
-    return dnl_yield_pct(parameters, count, seed, recirculate=False, limit=limit)
+    return dnl_yield_pct(parameters, count, seed, recirculate=False, limit=limit, **curves)
 
 
-def inl_lsb(parameters, recirculate=True):
+def inl_lsb(parameters, recirculate=True, **curves):
     """Largest endpoint-fit INL of the nominal instance."""
-    result = linearity(code_widths(nominal_instance(parameters), recirculate))
+    result = linearity(code_widths(nominal_instance(parameters, **curves), recirculate))
     return float(worst(result["inl"])[0]), result
 
 

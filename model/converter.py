@@ -72,8 +72,8 @@ def _curve(value, name):
 
 
 def check_parameters(parameters):
-    """A checked copy of the parameter dict of doc interface.md, with every value a float or a
-    numpy array. A missing key or a value that is not a finite number raises ParameterError."""
+    """A checked copy of the parameter dict that model/blocks.py writes, with every value a float
+    or a numpy array. A missing key or a value that is not a finite number raises ParameterError."""
     checked = {}
     corner = _entry(parameters, "corner", "parameters")
     if not isinstance(corner, str) or not corner:
