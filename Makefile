@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 COSIM := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl seq_tb test mismatch clean layout extracted render
+.PHONY: all rtl seq_tb seq_reset seq_flow test mismatch clean layout extracted render
 
 # Eight DC inputs at the typical corner
 all: rtl extracted
@@ -23,6 +23,18 @@ seq_tb: build/rtl/seq_tb.vvp
 build/rtl/seq_tb.vvp: rtl/sequencer.sv benches/seq_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# Reset test of the sequencer, run by signoff as a command bench
+seq_reset: build/rtl/seq_reset.vvp
+	vvp -n $<
+
+build/rtl/seq_reset.vvp: rtl/sequencer.sv benches/seq_reset.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# The sequencer through the kit's stock OpenROAD flow, routed, with slack at the slow and fast corners
+seq_flow:
+	python3 flow/seq_flow.py
 
 # Signal-loop layout from the kit's PCells, and its picture
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
