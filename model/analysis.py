@@ -9,6 +9,9 @@ DNL_LIMIT = 0.7
 INSTANCES = 1000
 SEED = 20251
 NOISE_SEED = 7
+# 41 cycles in 4096 samples at 100 kS/s, 1000.98 Hz: a prime number of cycles visits 4096 phases
+SINE_SAMPLES = 4096
+SINE_CYCLES = 41
 # Grid of the code sweep in points a nominal LSB, and bisection steps on each code change
 POINTS_PER_LSB = 4
 BISECTIONS = 12
@@ -124,25 +127,22 @@ def inl_lsb(parameters, recirculate=True, **curves):
     return float(worst(result["inl"])[0]), result
 
 
-def sine_codes(parameters, samples=4000, frequency=1e3, rate=100e3, amplitude=0.99, seed=NOISE_SEED,
-               recirculate=True):
-    """Codes of the nominal instance for a sampled sine with noise. With 1 kHz at 100 kS/s the
-    record holds samples / 100 whole cycles."""
+def sine_codes(parameters, samples=SINE_SAMPLES, cycles=SINE_CYCLES, rate=100e3, amplitude=0.99,
+               seed=NOISE_SEED, recirculate=True):
+    """Codes of the nominal instance for a sampled sine with noise, holding a whole number of cycles."""
     parameters = check_parameters(parameters)
     instance = nominal_instance(parameters)
     time = np.arange(samples) / rate
+    frequency = cycles * rate / samples
     inputs = amplitude * parameters["reference"] * np.sin(2 * np.pi * frequency * time + 0.1)
     generator = np.random.default_rng(seed)
     return convert(instance, inputs, recirculate, generator=generator)
 
 
-def sndr_db(parameters, samples=4000, frequency=1e3, rate=100e3, amplitude=0.99, seed=NOISE_SEED,
-            recirculate=True):
+def sndr_db(parameters, samples=SINE_SAMPLES, cycles=SINE_CYCLES, rate=100e3, amplitude=0.99,
+            seed=NOISE_SEED, recirculate=True):
     """SNDR of a coherent sine: the signal bin against every other bin but DC."""
-    codes = sine_codes(parameters, samples, frequency, rate, amplitude, seed, recirculate)
-    cycles = int(round(frequency * samples / rate))
-    if abs(frequency * samples / rate - cycles) > 1e-9:
-        raise ValueError("the record does not hold whole cycles")
+    codes = sine_codes(parameters, samples, cycles, rate, amplitude, seed, recirculate)
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     signal = power[cycles]
     rest = power[1:].sum() - signal
