@@ -1,0 +1,32 @@
+model_ladder: the comparators' differential thresholds from the ladder's operating point
+
+* The bench's references, VCM +- 0.25 V through 100 ohm with 100 pF, feed two ladders, one with
+* ZERO low for the conversion cycles and one with ZERO high for the last decision. DH compares the
+* residue with THP - THN and DL the crossed residue with the same taps, so the low threshold is
+* the negative of the tap difference.
+vdd vdd 0 {vdd}
+vrefp refpsource 0 {vdd/2 + 0.25}
+rrefp refpsource vrefp 100
+crefp vrefp 0 100p
+vrefn refnsource 0 {vdd/2 - 0.25}
+rrefn refnsource vrefn 100
+crefn vrefn 0 100p
+vlow zerolow 0 0
+vhigh zerohigh 0 {vdd}
+xconvert vdd 0 vrefp vrefn zerolow thp thn ladder
+xlast vdd 0 vrefp vrefn zerohigh zthp zthn ladder
+
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+op
+let reference = v(vrefp) - v(vrefn)
+let high = v(thp) - v(thn)
+let low = v(thn) - v(thp)
+let zero = v(zthp) - v(zthn)
+echo ladder_reference_v = $&reference
+echo threshold_high_v = $&high
+echo threshold_low_v = $&low
+echo threshold_zero_v = $&zero
+.endc
+.end
