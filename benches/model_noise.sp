@@ -6,7 +6,9 @@ model_noise: noise estimates of the three amplify networks, with the op-amp and 
 * conversion rate below which offset storage takes most of the drift, to 10 GHz, past the
 * closed loop's bandwidth, and divided by that gain, is the estimate of its input-referred noise.
 * Stand-ins with no counterpart in the product (the DC paths of floating nodes and the
-* common-mode hold) are noiseless.
+* common-mode hold) are noiseless. The switches and the bias cell make noise as well as the
+* op-amp, so each estimate covers the whole network in its amplify phase, taken as continuous
+* time, with no account of how the next set samples it.
 
 * Op-amp with its bias cell, as in ota_stb
 .subckt harness VDD VSS SUMP SUMN OUTP OUTN VCM VCMI
