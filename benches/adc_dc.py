@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""adc_dc: eight DC inputs in four pairs of conversions back to back from rest at one corner, fitted and printed."""
+"""adc_dc: eight DC inputs in four pairs of conversions back to back from rest at one corner, fitted, printed and set beside the model's codes."""
 
 import contextlib
 import fcntl
@@ -191,6 +191,19 @@ def start(name, folder, own, limit, cores):
     raise RunFailed(f"run {name}: no free core after {RETRIES} tries {WAIT:g} s apart")
 
 
+def model_codes(root, folder):
+    """The model's codes for INPUTS at this corner, from its own block simulations in folder."""
+    sys.path.insert(0, str(root))
+    from model import analysis, blocks, converter
+    try:
+        parameters = blocks.simulate(folder)
+        codes = analysis.codes_for_inputs(parameters, INPUTS, signal_curve="opamp",
+                                          reference_curve=converter.REFERENCE_CURVE)
+    except (blocks.RunFailed, converter.ParameterError) as error:
+        raise RunFailed(f"model: {error}") from None
+    return [int(code) for code in codes]
+
+
 def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if not os.environ.get(key):
@@ -233,6 +246,14 @@ def main():
         end_runs()
         raise
 
+    # Model of the same eight inputs
+    # Its block simulations start once the pairs are running, and take cores as they come free.
+    try:
+        modelled = model_codes(root, out / "model")
+    except BaseException:
+        end_runs()
+        raise
+
     failures, figures = [], {}
     for name, process in processes.items():
         code = process.wait()
@@ -245,7 +266,11 @@ def main():
     if failures:
         raise RunFailed("; ".join(failures) + f" (logs in {out})")
 
-    for name, value in results(figures).items():
+    found = results(figures)
+    codes = [found[f"code{number}"] for number in range(1, len(INPUTS) + 1)]
+    found |= {f"model_code{number}": code for number, code in enumerate(modelled, 1)}
+    found["agree_lsb"] = max(abs(model - code) for model, code in zip(modelled, codes))
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,6 +1,7 @@
 model_dc: the op-amp's differential DC transfer in its loop at three output common modes
 
-* Op-amp with its bias cell and an ideal common-mode hold at VCM + delta, as in gain_curve
+* Signal loop op-amp on IOTA1 with its bias cell and an ideal common-mode hold at VCM + delta,
+* as in gain_curve
 * Each op-amp has a bias cell of its own, which gives its current and the input common mode VCMI.
 * The storage gates rest at VCM through 1 Gohm, as after AZ with no offset.
 .subckt harness VDD VSS VCM VCMI SUMP SUMN OUTP OUTN params: delta=0

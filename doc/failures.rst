@@ -421,3 +421,18 @@ One finger at its own density would put the common mode 7 to 16 mV off, where lo
 already reads 14.0 mV at ff_cold, so the built diode stays. Its density follows what the CMFB
 devices really carry. A reference that follows the tail's own error would need a copy of the
 tail at its drain voltage, which is not built.
+
+Model two codes off the transistors
+-----------------------------------
+The first cut of the model took the reference as the bench's 0.5 V and gave the ideal codes 8 and
+1015 at the ends where the transistors give 6 and 1017 (tt, sign-off run of 824bbac), two codes
+apart. The ladder's 10 uA flows through the bench's 100 ohm on each reference pin, so both loops
+sample 0.498 V. The model now takes the reference from the ladder's operating point with the
+bench's source resistance (benches/model_ladder.sp), and its codes for the eight inputs equal the
+transistors' at ss_hot and ss_cold (model bench runs on this version against the 824bbac run).
+
+Four op-amps in one DC deck
+---------------------------
+With the reference loop's op-amp added to the DC deck as a fourth follower, the operating point
+failed at ss_cold. The reference op-amp's sweep now runs in a deck of its own
+(benches/model_dc_reference.sp).

@@ -128,10 +128,10 @@ def inl_lsb(parameters, recirculate=True, **curves):
 
 
 def sine_codes(parameters, samples=SINE_SAMPLES, cycles=SINE_CYCLES, rate=100e3, amplitude=0.99,
-               seed=NOISE_SEED, recirculate=True):
+               seed=NOISE_SEED, recirculate=True, **curves):
     """Codes of the nominal instance for a sampled sine with noise, holding a whole number of cycles."""
     parameters = check_parameters(parameters)
-    instance = nominal_instance(parameters)
+    instance = nominal_instance(parameters, **curves)
     time = np.arange(samples) / rate
     frequency = cycles * rate / samples
     inputs = amplitude * parameters["reference"] * np.sin(2 * np.pi * frequency * time + 0.1)
@@ -140,9 +140,9 @@ def sine_codes(parameters, samples=SINE_SAMPLES, cycles=SINE_CYCLES, rate=100e3,
 
 
 def sndr_db(parameters, samples=SINE_SAMPLES, cycles=SINE_CYCLES, rate=100e3, amplitude=0.99,
-            seed=NOISE_SEED, recirculate=True):
+            seed=NOISE_SEED, recirculate=True, **curves):
     """SNDR of a coherent sine: the signal bin against every other bin but DC."""
-    codes = sine_codes(parameters, samples, cycles, rate, amplitude, seed, recirculate)
+    codes = sine_codes(parameters, samples, cycles, rate, amplitude, seed, recirculate, **curves)
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     signal = power[cycles]
     rest = power[1:].sum() - signal

@@ -17,16 +17,15 @@ import adc_dc  # noqa: E402  start gate, ngspice count and strict log reading
 RunFailed = adc_dc.RunFailed
 
 BOLTZMANN = 1.380649e-23
-# Differential bench reference VREFP - VREFN
-REFERENCE = 0.5
 # comp_offset measured 2.67 mV at tt, below the specification's 5 mV. The model takes the limit.
 COMPARATOR_SIGMA = 5e-3
 # Mismatch samples of the offset-storage deck, seeds 1 to 8 as the first samples of its own row
 SEEDS = tuple(range(1, 9))
 # ngspice runs at once within one model run
 PROCESSES = 3
-# Curves of the DC deck: file, key, output common mode
-CURVES = (("opamp_low.txt", "opamp_low"), ("opamp_mid.txt", "opamp"), ("opamp_high.txt", "opamp_high"))
+# Curves of the DC decks: run, file, key
+CURVES = (("dc", "opamp_low.txt", "opamp_low"), ("dc", "opamp_mid.txt", "opamp"), ("dc", "opamp_high.txt", "opamp_high"),
+          ("dc_reference", "opamp_reference.txt", "opamp_reference"))
 SWEEP = (-0.55, 0.55, 0.005)
 # Nominal gain of each amplify network to its output, with the range that the run must show
 NETWORK_GAINS = {"first": 1.0, "pass": 2.0, "reference": 1.0}
@@ -38,6 +37,7 @@ KINDS = ("a", "b", "f")
 NOISE_FIGURES = ("check_resistance_ohm", "check_density", "network_gain", "network_output_v")
 DECKS = {
     "dc": ("benches/model_dc.sp", ("sweeps_written",), {}),
+    "dc_reference": ("benches/model_dc_reference.sp", ("sweeps_written",), {}),
     "noise_first": ("benches/model_noise.sp", NOISE_FIGURES, {"network": 1}),
     "noise_pass": ("benches/model_noise.sp", NOISE_FIGURES, {"network": 2}),
     "noise_reference": ("benches/model_noise.sp", NOISE_FIGURES, {"network": 3}),
@@ -470,9 +470,9 @@ def collect(folder, settings):
         except RunFailed as error:
             failures.append(str(error))
     curves = {}
-    for file, key in CURVES:
+    for run, file, key in CURVES:
         try:
-            curves[key] = read_curve(file, (folder / "dc" / file).read_text())
+            curves[key] = read_curve(file, (folder / run / file).read_text())
         except OSError:
             failures.append(f"curve {file}: not written")
         except RunFailed as error:
@@ -491,7 +491,7 @@ def collect(folder, settings):
     return {
         "corner": settings["SIGNOFF_CORNER"],
         "vdd": spice_number(settings["SIGNOFF_VDD"]),
-        "reference": REFERENCE,
+        "reference": ladder["ladder_reference_v"],
         "capacitors": capacitors,
         "opamp_input_capacitance": ac["input_capacitance_f"],
         "coupling": ac["coupling_f"],

@@ -17,6 +17,8 @@ SETS = ("A", "B")
 LOOPS = ("signal", "reference")
 CAPACITORS = ("ca", "cb", "cf")
 CURVES = ("opamp", "opamp_low", "opamp_high")
+# The reference loop's op-amp on its own bias output, where the parameters hold it
+REFERENCE_CURVE = "opamp_reference"
 NOISE = ("sampling", "first", "pass", "reference")
 
 # Output step of the resampled op-amp curve
@@ -101,6 +103,8 @@ def check_parameters(parameters):
     checked["unit_sigma"] = _number(_entry(parameters, "unit_sigma", "parameters"), "unit_sigma", minimum=0)
     for name in CURVES:
         checked[name] = _curve(_entry(parameters, name, "parameters"), name)
+    if REFERENCE_CURVE in parameters:
+        checked[REFERENCE_CURVE] = _curve(parameters[REFERENCE_CURVE], REFERENCE_CURVE)
 
     offset = _entry(parameters, "offset", "parameters")
     checked["offset"] = {
@@ -113,7 +117,9 @@ def check_parameters(parameters):
     low = _number(_entry(thresholds, "low", "thresholds"), "thresholds[low]")
     if not low < 0 < high:
         raise ParameterError(f"thresholds must straddle zero: low {low}, high {high}")
-    checked["thresholds"] = {"high": high, "low": low}
+    # The shorted taps of the last decision, a few millivolts off zero
+    zero = _number(thresholds.get("zero", 0.0), "thresholds[zero]")
+    checked["thresholds"] = {"high": high, "low": low, "zero": zero}
     checked["comparator_sigma"] = _number(
         _entry(parameters, "comparator_sigma", "parameters"), "comparator_sigma", minimum=0)
     noise = _entry(parameters, "noise", "parameters")
@@ -226,10 +232,16 @@ def _expand(values, dimensions):
     return values.reshape(values.shape + (1,) * (dimensions - 1))
 
 
+def capacitance(parameters, name, key):
+    """A capacitor of one side of set name: its cap_cmim halves and the extracted wiring across them."""
+    group = parameters["capacitors"][name]
+    return group[key] + group.get(f"{key}_wiring", 0.0)
+
+
 def nominal_instance(parameters, **curves):
     """The converter with nominal capacitors, the mean op-amp offset and no comparator offset."""
     parameters = check_parameters(parameters)
-    capacitors = {loop: {name: {key: np.array([parameters["capacitors"][name][key]]) for key in CAPACITORS}
+    capacitors = {loop: {name: {key: np.array([capacitance(parameters, name, key)]) for key in CAPACITORS}
                          for name in SETS} for loop in LOOPS}
     mean = parameters["offset"]["mean"]
     return Instance(parameters, capacitors,
@@ -253,7 +265,8 @@ def draw_instances(parameters, count, seed, mismatch=True, offsets=True, **curve
             capacitors[loop][name] = {}
             for key in CAPACITORS:
                 halves = 1 + sigma * generator.standard_normal((count, 2, 2))
-                sides = 0.5 * parameters["capacitors"][name][key] * halves.sum(axis=2)
+                wiring = parameters["capacitors"][name].get(f"{key}_wiring", 0.0)
+                sides = 0.5 * parameters["capacitors"][name][key] * halves.sum(axis=2) + wiring
                 capacitors[loop][name][key] = sides.mean(axis=1)
     offset = parameters["offset"]
     opamp_offset = {loop: offset["mean"] + (offset["sigma"] * generator.standard_normal(count) if offsets
@@ -359,7 +372,8 @@ def convert(instance, inputs, recirculate=True, levels=None, generator=None, tra
         decisions.append(decision)
 
     # Last decision against zero
-    last = (residue > _expand(instance.comparator_offset["high"], dimensions)).astype(np.int64)
+    zero = instance.parameters["thresholds"]["zero"]
+    last = (residue > zero + _expand(instance.comparator_offset["high"], dimensions)).astype(np.int64)
     code += last
     if trace:
         return {"code": code, "residues": residues, "decisions": decisions, "last": last,

@@ -190,6 +190,12 @@ if values["power"] == "1":
 """
 
 
+# Model codes for the stand-in: two codes off by 2 and 1 against the stand-in's, one of each sign
+MODEL_CODES = [round(511.5 + 1024 * x) for x in INPUTS]
+MODEL_CODES[2] -= 2
+MODEL_CODES[6] += 1
+
+
 def command(tmp_path, monkeypatch, broken=99.0):
     tools = tmp_path / "tools"
     tools.mkdir()
@@ -206,6 +212,7 @@ def command(tmp_path, monkeypatch, broken=99.0):
     monkeypatch.setattr(adc_dc, "running_ngspice", lambda: 0)
     monkeypatch.setattr(adc_dc, "WAIT", 0.05)
     monkeypatch.setattr(adc_dc, "COSIM", Path("benches/adc_dc.sp"))
+    monkeypatch.setattr(adc_dc, "model_codes", lambda root, folder: MODEL_CODES)
     monkeypatch.chdir(ROOT)
 
 
@@ -223,6 +230,8 @@ def test_command_prints_the_fit(tmp_path, monkeypatch, capsys):
     assert float(printed["cm_dev_mv"]) == pytest.approx(8.92)
     assert float(printed["power_mw"]) == 0.5
     assert "repeat_err_lsb" not in printed
+    assert float(printed["agree_lsb"]) == 2
+    assert float(printed["model_code3"]) == codes[2] - 2
     assert "input=-0.2087 second_input=0.2081 power=0" in (tmp_path / "runs" / "input3_6" / "run.sp").read_text()
     assert "power=1" in (tmp_path / "runs" / "input1_8" / "run.sp").read_text()
     assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["input1_8", "input3_6", "input5_2", "input7_4"]
@@ -231,6 +240,17 @@ def test_command_prints_the_fit(tmp_path, monkeypatch, capsys):
 def test_command_names_the_failed_run(tmp_path, monkeypatch):
     command(tmp_path, monkeypatch, broken=INPUTS[5])
     with pytest.raises(adc_dc.RunFailed, match="run input3_6: ngspice printed 'Error: no convergence"):
+        adc_dc.main()
+
+
+def test_command_fails_with_the_model(tmp_path, monkeypatch):
+    command(tmp_path, monkeypatch)
+
+    def broken_model(root, folder):
+        raise adc_dc.RunFailed("model: run dc: no curve")
+
+    monkeypatch.setattr(adc_dc, "model_codes", broken_model)
+    with pytest.raises(adc_dc.RunFailed, match="model: run dc"):
         adc_dc.main()
 
 

@@ -66,11 +66,12 @@ def test_ideal_model_gives_ideal_codes():
     assert codes_for_inputs(ideal(), inputs).tolist() == ideal_codes(inputs, 0.5).tolist()
 
 
-# Shih, section 3.4
+# Shih, "Precision Analog to Digital and Digital to Analog Conversion Using Reference Recirculating
+# Algorithmic Architectures", section 3.4 (reference refresh) and section 3.7 (Fig. 3.14)
 
 def test_loop_gain_error_at_the_carries():
     """A 5% loop-gain error leaves the plain cyclic converter its largest error at the major
-    carry, half of it at the second and a quarter at the third. Across the carry of d_k the
+    carry, half of it at the second and a quarter at the third, as the thesis's simulation shows. Across the carry of d_k the
     decision d_k+1 turns from +1 to -1, so the codes cancel and the residue r_k+2 jumps by
     2 alpha (2 P - 2 alpha P) = 2 alpha (1 - alpha) R, which the later passes count in their LSB
     (R / 2) / (2 alpha)^(7-k): an error of 2 (1 - alpha) (2 alpha)^(8-k) codes, 8.94, 4.70 and

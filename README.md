@@ -36,6 +36,9 @@ last decision against zero completes the 1024 codes.
 | sequencer | rtl/sequencer.sv | conversion timing, decisions captured on both edges, code assembly |
 | layout | layout/signal_loop.py | draws ota and sccore from the kit's PCells into build/gds (`make layout`) |
 | extraction | layout/merge_fingers.py | merges the parallel fingers of Magic's extraction into multi-finger devices for simulation (`make extracted`) |
+| model | model/converter.py, model/analysis.py | the model of errors and noise: both loops by charge conservation with each op-amp's DC curve, coupling, offsets, mismatch and noise (doc/model.rst) |
+| block simulations | model/blocks.py, benches/model_*.sp | the model's parameters at a corner from the extracted cells, the bias cell and the ladder |
+| sequencer flow | flow/ | the sequencer through the kit's stock OpenROAD flow at the slow and fast corners (`make seq_flow`) |
 
 ## Ports of adc_core
 
@@ -81,7 +84,22 @@ signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only.
 | carry_step (project) | at most 0.2 LSB | | 0.104 | 0.065 | | extracted | met |
 | first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90 on 3645358, doc/corners.rst), listed |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
-| model rows, sequencer_reset, sequencer_route, slack rows | | not built | | | | | pending |
+| sequencer_reset | 0 unknown outputs | 0 | | | | Icarus | met |
+| sequencer_route | 0 violations | 0 | | | | OpenROAD | met |
+| sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 13.94 and 14.56 | | | | OpenROAD | met |
+| sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.423 and 0.160 | | | | OpenROAD | met |
+| model_dnl_yield | at least 99% | 99.9 | 99.6 | 99.9 | 100 | model | met (locked at ss_hot and ss_cold) |
+| model_agreement | at most 1 LSB | 1 | 0 | 0 | 1 | model against extracted | met |
+| model_inl (stretch) | at most 1 LSB | 0.30 | 0.73 | 0.28 | 0.26 | model | met |
+| model_sndr (stretch) | at least 58 dB | 57.0 | 55.8 | 55.9 | 57.6 | model, noise estimated from .noise | missed, listed |
+
+The model rows and the sequencer rows are not from that run. The model figures come from
+`signoff sim signoff/adc.toml model` at each corner on this version (block simulations on the
+extracted ota and sccore), and model_agreement compares the model's codes for adc_dc's eight
+inputs with the transistor codes of the clean-clone sign-off run of 824bbac, which keeps the same
+circuits; in CI adc_dc prints agree_lsb itself. The sequencer figures come from `signoff sim` of
+seq_reset and seq_flow on this version. doc/datasheet.rst gathers every row for a designer who
+integrates the block, and doc/model.rst describes the model.
 
 In signal_loop.toml the drawn loop alone reads opamp_pm 79.8, 82.8, 89.5 and 78.0 deg and
 ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at the four corners, and at ss_cold signal settling
@@ -134,12 +152,17 @@ wiring are drawn net by net, which leaves 24.3 fF of wiring on every top plate o
 5.6 fF on each summing node (Magic's extraction). In ota the storage pair and the CMFB sinks stand
 a b b a. doc/signal_loop_layout.png shows both cells.
 
-Three faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
+Four faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
 is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
 op-amp's input quad, is caught by LVS. tests/faults/cmfb_reference.patch charges the CMFB refresh
 capacitors from the folding sinks' gate. It is drawn into the layout and moves the drawn op-amp's
 output common mode to 74 mV at ss_cold on ota_cm, the op-amp alone from power-up with its CMFB
 clocks, which the ota_common_mode row of signoff/signal_loop.toml catches.
+tests/faults/reference_mirror.patch draws the mirror that feeds the reference loop's op-amp with
+twice its ratio. That op-amp's gain at mid-swing falls from 54.3 to 52.3 dB at ss_cold, the two
+loops lose different fractions on each pass, and the model's yield at ss_cold falls from 99.9% to
+97.5% (model bench runs on this version, with the fault applied by hand to a copy), which
+model_dnl_yield catches.
 Everything not yet met or built is listed in signoff/pending, which CI prints.
 doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
 doc/failures.rst the design failures met so far.
@@ -160,11 +183,13 @@ means that everything that failed is on the list of open items in signoff/pendin
 | `make test` | runs the project's own tests (pytest), then `signoff run` on signoff/adc.toml and signoff/signal_loop.toml side by side; CI runs this |
 | `make mismatch` | adc_dc at ss_cold over five fixed-seed mismatch samples, outside CI |
 | `make seq_tb` | the self-checking sequencer bench in Icarus |
+| `make seq_reset` | the sequencer's reset test in Icarus, reset released at ten phases of the clock |
+| `make seq_flow` | the sequencer through the kit's stock OpenROAD flow, printing routing violations and slack |
 
 Every whole-converter and loop bench starts from rest, with the supply ramping from zero, and holds
 the sequencer's reset for 3 us, the start-up time (the bias is up 1.54 us after a 0.1 us ramp at
 ss_cold, and the CMFB halves what is left of its error every period after that). No bench puts an
 .ic or nodeset on a node inside the IP.
 
-CI is `.ci/run`. It installs pytest, prints signoff/pending and calls `make test`. Its time on a
+CI is `.ci/run`. It installs pytest and numpy, prints signoff/pending and calls `make test`. Its time on a
 clean clone is given under Results.
