@@ -299,7 +299,7 @@ let pm_sig_pass_deg = pm_sigpass
 let pm_sig_first_deg = pm_sigfirst
 let pm_ref_pass_deg = pm_refpass
 let pm_ref_first_deg = pm_reffirst
-let pm_deg = min(min(pm_sigpass, pm_sigfirst), min(pm_refpass, pm_reffirst))
+let pm_amplify_deg = min(min(pm_sigpass, pm_sigfirst), min(pm_refpass, pm_reffirst))
 let ugf_sig_pass_mhz = ugf_sigpass
 let ugf_sig_first_mhz = ugf_sigfirst
 let ugf_ref_pass_mhz = ugf_refpass
@@ -313,7 +313,7 @@ let ugf_cm_sig_pass_mhz = ugf_cmsigpass
 let ugf_cm_sig_first_mhz = ugf_cmsigfirst
 let ugf_cm_ref_pass_mhz = ugf_cmrefpass
 let ugf_cm_ref_first_mhz = ugf_cmreffirst
-print pm_deg pm_sig_pass_deg pm_sig_first_deg pm_ref_pass_deg pm_ref_first_deg
+print pm_amplify_deg pm_sig_pass_deg pm_sig_first_deg pm_ref_pass_deg pm_ref_first_deg
 print ugf_sig_pass_mhz ugf_sig_first_mhz ugf_ref_pass_mhz ugf_ref_first_mhz
 print cm_pm_deg cm_pm_sig_pass_deg cm_pm_sig_first_deg cm_pm_ref_pass_deg cm_pm_ref_first_deg
 print ugf_cm_sig_pass_mhz ugf_cm_sig_first_mhz ugf_cm_ref_pass_mhz ugf_cm_ref_first_mhz
