@@ -99,12 +99,13 @@ xwoutn outn 0 cparasitic c=80f
 * network's own switches leave on the summing nodes. The budget is 0.05% of P at the output of a
 * pass (125 uV), stated input-referred through the feedback factor 0.28, so offset_uv refers the
 * error in the same way. The closed loop holds the op-amp's own part between its inputs
-* (opamp_residual_uv). The last three figures show the storage step by step: the output that AZ
-* leaves, the difference stored, and how far the storage switches move it as they open.
+* (opamp_residual_uv). The last three figures show the storage step by step: the output and the
+* difference stored 10 ns before the clock edge that ends AZ, and how far that difference has
+* moved by the end of TRACK, after the storage switches open.
 .meas tran outputs find par('v(outp) - v(outn)') at={reading}
 .meas tran inputs find par('v(sump) - v(sumn)') at={reading}
-.meas tran storage_output find par('v(outp) - v(outn)') at={(start_us + 4.5) * 1u}
-.meas tran stored_before find par('v(xamp.storep) - v(xamp.storen)') at={(start_us + 4.5) * 1u}
+.meas tran storage_output find par('v(outp) - v(outn)') at={(start_us + 4.5) * 1u - 10n}
+.meas tran stored_before find par('v(xamp.storep) - v(xamp.storen)') at={(start_us + 4.5) * 1u - 10n}
 .meas tran stored_after find par('v(xamp.storep) - v(xamp.storen)') at={track_end}
 .meas tran offset_uv param='outputs * 0.28 * 1e6'
 .meas tran pass_error_uv param='outputs * 1e6'

@@ -82,11 +82,15 @@ xstoren storen VSS cap_cmim w=25.82u l=25.82u
 xstorep storep VSS cap_cmim w=25.82u l=25.82u
 
 * storage switches
-* Symmetric transmission gates, so their charge lands on both sides as common mode. Their
-* mismatch does not, so they are small: 1u/2u still settles 1 pF well within the 4 us of AZ.
-xazna OUTN AZ storen VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The same gate on both sides, so their charge lands as common mode and only its mismatch is
+* differential. Each switch with its 1 pF is a pole inside the storage loop, which crosses over
+* at 12 to 26 MHz. At ss, 1.08 V and -40 C the output common mode of 0.54 V leaves both devices
+* near threshold, and the NMOS carries most of the conductance there, so it is 8u, which puts
+* the pole well above the crossover. The PMOS adds little at that level and stays 2u, which keeps
+* the charge mismatch down.
+xazna OUTN azd storen VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xazpa OUTN azb storen VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xaznb OUTP AZ storep VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaznb OUTP azd storep VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xazpb OUTP azb storep VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CMFB sense capacitors, 100 fF
@@ -130,6 +134,19 @@ xck1bn ck1b CK1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xck1bp ck1b CK1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xck2bn ck2b CK2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xck2bp ck2b CK2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xazbn azb AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xazbp azb AZ VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* storage switch drive
+* AZ ends just after a clock edge, where CK1 and CK2 change as well and move the outputs' common
+* mode for some ns. The storage switches follow that within a few ns, and their mismatch would
+* store part of it as a difference, so they open about 50 ns after AZ falls, once the outputs
+* have settled. The delay is rppd into 1 pF, as in the clock generator, about 70 kohm. The
+* NMOS opens one gate ahead of the PMOS, since the other order left a third more offset at tt.
+xazdelay AZ azslow VSS rppd w=0.5u l=140u
+xazcap azslow VSS cap_cmim w=25.82u l=25.82u
+xazsn azslowb azslow VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xazsp azslowb azslow VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazdn azd azslowb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xazdp azd azslowb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazbn azb azd VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xazbp azb azd VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota

@@ -84,7 +84,8 @@ A conversion takes 20 clock periods (10 us) and the next one follows at once. Ea
    * - 0 to 9
      - TRACK
      - the signal loop's set A tracks VIN, the reference loop's set A tracks VREF, every Cf is reset;
-       AZ stores each op-amp's offset in periods 1 to 8
+       AZ stores each op-amp's offset in periods 1 to 8, and the storage switches open 39 to 62 ns
+       after AZ falls (schematic)
    * - 10, high half
      - FIRST
      - flip-around transfer of the input; the reference loop waits; d1 is latched at the falling edge
@@ -130,7 +131,8 @@ Results
 ota and sccore are drawn (layout/signal_loop.py) and every transistor bench simulates them from
 Magic's extraction with their parallel fingers merged; the bias, ladder, comparators and clock
 generator are schematics. The transistor figures come from the sign-off run of commit 6cd6e49 on a
-clean clone, whose circuits this version keeps. The model figures come from ``signoff sim
+clean clone. The op-amp's storage switches have changed since, so opamp_pm, opamp_cm_pm and
+offset_after_storage come from ``signoff sim`` runs on this version. The model figures come from ``signoff sim
 signoff/adc.toml model`` at each corner on this version, with its block simulations on the same
 extracted cells (run folders build/signoff/adc/spec/model/CORNER in a sign-off run). Each figure
 is the worst over the corners named.
@@ -148,14 +150,15 @@ is the worst over the corners named.
      - 0.77 LSB (0.69 at tt)
      - ff_cold
      - extracted
-   * - opamp_pm: op-amp phase margin, both loops, both configurations
+   * - opamp_pm: op-amp phase margin, both loops, both amplify configurations and the
+       offset-storage loop
      - 55 deg
-     - 78.4 deg
-     - ff_cold
+     - 65.2 deg (78.5 in the amplify configurations, at ff_cold)
+     - ss_cold
      - extracted
    * - opamp_cm_pm: common-mode loop phase margin
      - 55 deg
-     - 87.1 deg
+     - 87.6 deg
      - ff_cold
      - extracted
    * - signal_loop_settling at 230 ns
@@ -245,7 +248,7 @@ is the worst over the corners named.
      - schematic copies of the switches
    * - offset_after_storage, mean +- 3 sigma of 20 samples
      - 35 uV
-     - 65 and -79 uV (missed)
+     - 91 and -90 uV (missed)
      - tt, ss_cold
      - extracted
    * - carry_step
@@ -342,8 +345,8 @@ Power and area
 --------------
 
 The converter draws 0.55 mW at 1.2 V, 27 C and tt, averaged over a whole conversion after a full
-scale step (adc_dc, extracted loops). The drawn cells cover 77,412 um2 for ota (276.0 by
-280.5 um) and 94,660 um2 for sccore (279.2 by 339.0 um), two of each in the converter, 0.34 mm2
+scale step (adc_dc, extracted loops). The drawn cells cover 82,564 um2 for ota (282.0 by
+292.8 um) and 94,660 um2 for sccore (279.2 by 339.0 um), two of each in the converter, 0.35 mm2
 together. The comparators, bias, ladder and clock generator are not drawn. The sequencer takes
 6,857 um2 of standard cells in the kit's stock flow (seq_flow).
 
@@ -358,7 +361,7 @@ The items below are open, each in signoff/pending with its attempts.
   residue while a reference pass hardly moves. The model carries the same coupling (0.50 to
   0.54 fF from its AC run) and puts the nominal DNL at codes 384 and 640 at -0.14 LSB at ss_cold,
   inside its yield.
-- offset_after_storage reads 64 and -79 uV at tt and 65 and -71 uV at ss_cold (mean +- 3 sigma)
+- offset_after_storage reads 91 and -90 uV at tt and 46 and -40 uV at ss_cold (mean +- 3 sigma)
   against 35 uV. The model draws each op-amp's offset with the sigma of eight samples of the same
   deck (22 to 24 uV) and still reaches the yield above.
 - At the ff, 1.08 V, 85 C crossing, FIRST's INL from the gain curve is 0.90 LSB against 0.5 LSB,

@@ -436,3 +436,35 @@ Four op-amps in one DC deck
 With the reference loop's op-amp added to the DC deck as a fourth follower, the operating point
 failed at ss_cold. The reference op-amp's sweep now runs in a deck of its own
 (benches/model_dc_reference.sp).
+
+Offset-storage loop at 23 degrees of margin at ss_cold
+------------------------------------------------------
+While AZ is high in TRACK, each op-amp closes a second loop through its storage switch, the 1 pF
+storage capacitor and the auxiliary pair. ota_stb measured only the amplify networks, so this loop
+was not measured. Measured in the whole core in TRACK (benches/ota_storage.sp, ota and sccore
+extracted), it read 24.1 deg at 7.0 MHz for the signal op-amp and 22.9 deg at 6.4 MHz for the
+reference op-amp at ss_cold with CK1 on, against 55 deg (`signoff sim` of ota_stb at ss_cold on
+the circuit before the fix).
+
+The storage switches were 1u NMOS and 2u PMOS at the output common mode, 0.54 V at 1.08 V. At ss
+and -40 C both devices sit near threshold there, and the switch with its 1 pF made a pole near the
+loop's crossover. On the schematic at ss_cold, the reference op-amp's worst margin went from 24.5
+deg to 35.7, 52.7 and 64.1 deg with both devices two, four and six times wider. Widening the NMOS
+alone did more for its area: 47.3 deg at 4u and 68.0 deg at 8u, with the PMOS at 2u. The NMOS is
+now 8u, which gives 65.2 deg at ss_cold and 83.0 to 84.1 deg at the other corners, extracted
+(`signoff sim` of ota_stb on this version).
+
+The wider switch brought a second failure. AZ ends one gate after a clock edge, where CK1 and CK2
+also change and move the outputs' common mode. The 8u switches followed that within about 2 ns,
+and their mismatch stored part of it as a difference: offset_after_storage at ss_cold went from
++65/-71 uV to +146/-195 uV (mean plus and minus 3 sigma, 20 samples, extracted, `signoff sim` runs
+of offset_storage on the circuits before and after). With AZ in the
+bench ending 21, 41 and 101 ns after the edge instead, it read +70/-59, +54/-53 and +54/-52 uV.
+The storage switches now open through a delay in the op-amp, rppd of about 70 kohm into 1 pF and
+three inverters, 39 to 62 ns after AZ falls over the corners (schematic). A first cut drove the PMOS one
+gate ahead of the NMOS and read +121/-108 uV at tt. With the NMOS opening first the figures are
++91/-90 uV at tt (+85/-87 over 40 samples) and +46/-40 uV at ss_cold, against +61/-74 and +57/-63
+uV before the change in the sign-off run of 9690c64. Slower edges on the final inverters, 2 um
+long, gave +238/-195 uV at tt and were dropped. At tt the op-amp's own part now follows the
+storage switches' step as they open, times 0.44 (a fit over the 40 samples), so what is left is
+their charge mismatch. offset_after_storage stays listed.

@@ -661,7 +661,7 @@ def ota():
             both(lambda: dummy("xcmsinka", "VSS", 1)), abba("xcmsinka", "xcmsinkb")]
     # clock complements and bias helpers in a row of their own, clear of the control node's feeds
     inverters = ([plan.resistor("xnshift")] + mos("xstart") + mos("xcmreplica") + mos("xck1bn")
-                 + mos("xck2bn") + mos("xazbn") + [plan.resistor("xpshift")])
+                 + mos("xck2bn") + mos("xazsn") + mos("xazdn") + mos("xazbn") + [plan.resistor("xpshift")])
     # NMOS mirror on IBIAS, the folding sinks in two a b b a groups
     sinka, sinkb = mos("xsinka", 8), mos("xsinkb", 8)
     mirror = [both(lambda: dummy("xsinka", "VSS", 2)), cross(sinka[:4], sinkb[:4]),
@@ -675,19 +675,21 @@ def ota():
     loads = [both(lambda: dummy("xloada", "VDD", 2)), half("xpdiode", 4), pair("xloada", "xloadb", 4),
              half("xnsource", 4)]
     tail = [half("xtail", 12), half("xcmsource", 2)]
-    complements = mos("xcmsourcecas") + mos("xck1bp") + mos("xck2bp") + mos("xazbp")
+    complements = (mos("xcmsourcecas") + mos("xck1bp") + mos("xck2bp") + mos("xazsp") + mos("xazdp")
+                   + mos("xazbp"))
     # input pair as a common-centroid quad
     inp, inn = mos("xinp", 2), mos("xinn", 2)
     quad_low = [both(lambda: dummy("xinp", "tail", 2)), ([inp[0]], [inn[0]])]
     quad_high = [both(lambda: dummy("xinp", "tail", 2)), ([inn[1]], [inp[1]])]
     rows = [
-        row(caps, "c", middle=[feed_unit("cmcontrol")]),
+        row(caps, "c", middle=[feed_unit("cmcontrol"), plan.cap("xazcap")]),
         row(switches, "n", middle=[feed_unit("cmcontrol")]),
         row(pswitches, "p:VDD", True, [feed_unit("cmcontrol")]),
         row(cmfb, "n", True),
         row(mirror, "n"),
         row(cascodes, "n"),
         row([], "n", middle=inverters),
+        row([], "c", middle=[plan.resistor("xazdelay")]),
         row(pcascodes, "p:VDD", True),
         row(loads, "p:VDD", True),
         row(tail, "p:VDD", True, complements),

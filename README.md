@@ -26,7 +26,7 @@ last decision against zero completes the 1024 codes.
 
 | block | file | what it is |
 | --- | --- | --- |
-| ota | circuits/ota.sp | folded-cascode fully differential op-amp, PMOS input at VCMI, switched-capacitor CMFB on small devices of its own with a reference diode, offset storage through an auxiliary pair; drawn |
+| ota | circuits/ota.sp | folded-cascode fully differential op-amp, PMOS input at VCMI, switched-capacitor CMFB on small devices of its own with a reference diode, offset storage through an auxiliary pair, its switches opened about 50 ns after AZ falls; drawn |
 | sccore | circuits/sccore.sp | capacitor sets A and B (Ca, Cb and Cf of 0.5 pF a side, each two 0.25 pF cap_cmim half units on one centroid), 9u/18u bottom-plate switches, Cf reset, track and flip switches, summing-node reset, local drivers; drawn |
 | comparator | circuits/comparator.sp | 100 fF input capacitors reset onto the threshold, PMOS preamplifier, latch, output latch |
 | bias | circuits/bias.sp | beta multiplier with start-up, op-amp and comparator currents, VCMI through a shunt buffer with a 20 uA source |
@@ -59,15 +59,18 @@ extracted in every bench, and the other cells as schematics. The drawn cells are
 their own in signoff/signal_loop.toml, on Magic's extraction as it comes. Every figure below comes
 from the sign-off run of commit 6cd6e49 on a clean clone (`.ci/run` with an empty HOME), which took
 74 minutes on 8 cores. adc.toml ended SIGNOFF OPEN, with only listed items failing, and
-signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only.
+signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only. Since that run the
+op-amp's storage switches have become wider and open later (doc/failures.rst), so the rows that
+this changes, opamp_pm, opamp_cm_pm and offset_after_storage, come from `signoff sim` runs on this
+version, and the other rows come from the op-amp as it was then.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | dc_inputs_tt | at most 2 LSB | 0.69 | | | | extracted | met |
 | dc_inputs | at most 2 LSB | 0.69 | 0.61 | 0.37 | 0.77 | extracted | met |
 | conversion_cm (project) | at most 20 mV | 5.9 | 0.66 | 7.4 | 13.7 | extracted | met |
-| opamp_pm | at least 55 deg | 80.3 | 83.4 | 90.4 | 78.4 | extracted | met |
-| opamp_cm_pm | at least 55 deg | 88.2 | 89.5 | 91.6 | 87.1 | extracted | met |
+| opamp_pm | at least 55 deg | 80.4 | 83.0 | 65.2 | 78.5 | extracted, this version | met |
+| opamp_cm_pm | at least 55 deg | 88.7 | 90.0 | 91.8 | 87.6 | extracted, this version | met |
 | signal_loop_settling | at most 0.5 LSB | 0.0012 | 0.071 | 0.0059 | 0.0016 | extracted | met |
 | reference_loop_settling | at most 0.5 LSB | 0.0001 | 0.0061 | 0.0004 | 0.0004 | extracted | met |
 | common_mode (project) | at most 20 mV | 6.0 | 2.4 | 7.0 | 14.3 | extracted | met |
@@ -80,7 +83,7 @@ signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only.
 | power | at most 1.0 mW | 0.55 | | | | extracted | met |
 | bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 64 (-79) | | 65 (-71) | | extracted, 20 samples, mean plus (minus) 3 sigma | pending |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 91 (-90) | | 46 (-40) | | extracted, this version, 20 samples, mean plus (minus) 3 sigma | pending |
 | carry_step (project) | at most 0.2 LSB | | 0.104 | 0.065 | | extracted | met |
 | first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90 on 3645358, doc/corners.rst), listed |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
@@ -101,9 +104,19 @@ circuits; in CI adc_dc prints agree_lsb itself. The sequencer figures come from 
 seq_reset and seq_flow on this version. doc/datasheet.rst gathers every row for a designer who
 integrates the block, and doc/model.rst describes the model.
 
-In signal_loop.toml the drawn loop alone reads opamp_pm 79.8, 82.8, 89.5 and 78.0 deg and
-ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at the four corners, and at ss_cold signal settling
-0.0089 LSB, common mode 6.95 mV, first transfer 0.47% and first ratio 0.034%.
+opamp_pm is the worse of two runs of ota_stb. benches/ota_stb.sp closes each op-amp in the signal
+and reference loops' amplify networks, conversion pass and first transfer, and reads 80.4, 83.4,
+90.5 and 78.5 deg at tt, ss_hot, ss_cold and ff_cold. benches/ota_storage.sp holds both loops in
+TRACK with AZ closed and CK1 or CK2 on, with their own bias cell, sccore cells, comparators, ladder
+and clock generator, and reads each op-amp's offset-storage loop from current injections on either
+side of the storage switch: 84.1, 83.0, 65.2 and 83.7 deg, the reference op-amp with CK1 on being
+the worst at ss_cold (`signoff sim signoff/adc.toml ota_stb` on this version, extracted).
+
+In signal_loop.toml the drawn loop alone reads opamp_pm 79.9, 82.8, 64.5 and 78.1 deg at the four
+corners, the storage loop setting it at ss_cold (`signoff sim signoff/signal_loop.toml ota_stb` on
+this version). In the sign-off run of 6cd6e49 it read ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at
+the four corners, and at ss_cold signal settling 0.0089 LSB, common mode 6.95 mV, first transfer
+0.47% and first ratio 0.034%.
 
 Extracted means ota and sccore drawn and extracted, with the other cells as schematics. A merged
 device takes one draw of width and length for all its fingers, as the schematic's multi-finger
@@ -142,7 +155,7 @@ merged into one multi-finger instance (layout/merge_fingers.py, `make extracted`
 the merged netlist against the schematic and against Magic's capacitance. The devices and every
 wiring capacitor are the same, and a whole-converter conversion runs in about half the time.
 
-The drawn cells cover 77,412 um2 (ota, 276.0 by 280.5 um) and 94,660 um2 (sccore, 279.2 by
+The drawn cells cover 82,564 um2 (ota, 282.0 by 292.8 um) and 94,660 um2 (sccore, 279.2 by
 339.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
 image about its axis, so every p net and its n twin see the same wiring, and the high-impedance
 nets run between VSS shields. In sccore each side of each set holds its six half units in a 2 by 3
@@ -152,12 +165,15 @@ wiring are drawn net by net, which leaves 24.3 fF of wiring on every top plate o
 5.6 fF on each summing node (Magic's extraction). In ota the storage pair and the CMFB sinks stand
 a b b a. doc/signal_loop_layout.png shows both cells.
 
-Four faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
+Five faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
 is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
 op-amp's input quad, is caught by LVS. tests/faults/cmfb_reference.patch charges the CMFB refresh
 capacitors from the folding sinks' gate. It is drawn into the layout and moves the drawn op-amp's
 output common mode to 74 mV at ss_cold on ota_cm, the op-amp alone from power-up with its CMFB
 clocks, which the ota_common_mode row of signoff/signal_loop.toml catches.
+tests/faults/storage_switch.patch draws the storage switches' NMOS halves at 1u in place of 8u,
+which leaves the drawn op-amp's offset-storage loop about 24 deg of margin at ss_cold, and the
+opamp_pm row of signoff/signal_loop.toml catches it.
 tests/faults/reference_mirror.patch draws the mirror that feeds the reference loop's op-amp with
 twice its ratio. That op-amp's gain at mid-swing falls from 54.3 to 52.3 dB at ss_cold, the two
 loops lose different fractions on each pass, and the model's yield at ss_cold falls from 99.9% to
