@@ -19,9 +19,14 @@ xbias VDD VSS ibias spare1 spare2 spare3 VCMI bias
 xamp VDD VSS SUMP SUMN OUTP OUTN VCM ibias VSS VSS VDD ota
 ecmfb cmset VSS vol='(v(OUTP) + v(OUTN))/2 - v(VCM) - delta + v(xamp.cmreference)'
 rcmfb cmset xamp.cmcontrol 10meg
-rholdp VCM xamp.storep 1g
-rholdn VCM xamp.storen 1g
+rholdp VCM xamp.storep 100meg
+rholdn VCM xamp.storen 100meg
 .ends harness
+
+* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and the storage switches'
+* 8u NMOS the DC sweeps found no operating point at some corners. The storage gates rest
+* through 100 Mohm, so the 10 Gohm moves them by 1%.
+.option rshunt=1e10
 
 * open-loop DC transfer
 * The input is found by feedback so that the differential output follows vtarget; the error

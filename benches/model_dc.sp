@@ -3,15 +3,20 @@ model_dc: the op-amp's differential DC transfer in its loop at three output comm
 * Signal loop op-amp on IOTA1 with its bias cell and an ideal common-mode hold at VCM + delta,
 * as in gain_curve
 * Each op-amp has a bias cell of its own, which gives its current and the input common mode VCMI.
-* The storage gates rest at VCM through 1 Gohm, as after AZ with no offset.
+* The storage gates rest at VCM through 100 Mohm, as after AZ with no offset.
 .subckt harness VDD VSS VCM VCMI SUMP SUMN OUTP OUTN params: delta=0
 xbias VDD VSS ibias spare1 spare2 spare3 VCMI bias
 xamp VDD VSS SUMP SUMN OUTP OUTN VCM ibias VSS VSS VDD ota
 ecmfb cmset VSS vol='(v(OUTP) + v(OUTN))/2 - v(VCM) - delta + v(xamp.cmreference)'
 rcmfb cmset xamp.cmcontrol 10meg
-rholdp VCM xamp.storep 1g
-rholdn VCM xamp.storen 1g
+rholdp VCM xamp.storep 100meg
+rholdn VCM xamp.storen 100meg
 .ends harness
+
+* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and the storage switches'
+* 8u NMOS the DC sweeps found no operating point at some corners. The storage gates rest
+* through 100 Mohm, so the 10 Gohm moves them by 1%.
+.option rshunt=1e10
 
 * Follower
 * The input is found by feedback so that the differential output follows the target. The error

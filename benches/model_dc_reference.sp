@@ -2,15 +2,20 @@ model_dc_reference: the reference loop's op-amp, on IOTA2, with its differential
 
 * Reference loop op-amp on IOTA2 with its bias cell and an ideal common-mode hold at VCM
 * It runs apart from model_dc: a fourth op-amp in that deck left the operating point unsolved at
-* ss_cold. The storage gates rest at VCM through 1 Gohm, as after AZ with no offset.
+* ss_cold. The storage gates rest at VCM through 100 Mohm, as after AZ with no offset.
 .subckt harness VDD VSS VCM VCMI SUMP SUMN OUTP OUTN
 xbias VDD VSS spare1 ibias spare2 spare3 VCMI bias
 xamp VDD VSS SUMP SUMN OUTP OUTN VCM ibias VSS VSS VDD ota
 ecmfb cmset VSS vol='(v(OUTP) + v(OUTN))/2 - v(VCM) + v(xamp.cmreference)'
 rcmfb cmset xamp.cmcontrol 10meg
-rholdp VCM xamp.storep 1g
-rholdn VCM xamp.storen 1g
+rholdp VCM xamp.storep 100meg
+rholdn VCM xamp.storen 100meg
 .ends harness
+
+* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and the storage switches'
+* 8u NMOS the DC sweeps found no operating point at some corners. The storage gates rest
+* through 100 Mohm, so the 10 Gohm moves them by 1%.
+.option rshunt=1e10
 
 * Follower
 * The input is found by feedback so that the differential output follows the target. The error

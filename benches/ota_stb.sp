@@ -13,9 +13,9 @@ ota_stb: loop gain of the op-amp in the signal and reference loops' amplify netw
 * Every op-amp has a bias cell of its own, which gives its current and VCMI, and its own VCM
 * source, so the instances do not couple through a shared VCM or VCMI. IOTA1 and IOTA2 are equal
 * copies, and the other outputs are left open as in loop_settle.
-* AZ is low as in conversion and CK2 high. The storage gates get DC only through 1 Gohm, which
-* sits well below 1 kHz with the capacitors on them, so they rest on the output they held (AZ
-* closed at DC only). The CMFB control node rests where the switched capacitors settle, through
+* AZ is low as in conversion and CK2 high. The storage gates get DC only through 100 Mohm, a
+* pole near 1.6 kHz with the capacitors on them, so they rest on the output they held (AZ closed
+* at DC only). The CMFB control node rests where the switched capacitors settle, through
 * 10 Mohm (a pole near 40 kHz): through 1 Gohm the refresh switches' junction leakage at 85 C
 * would move the common mode by tens of millivolts, which the real refresh cancels every period.
 .subckt harness VDD VSS CK2 SUMP SUMN OUTP OUTN HOLDP HOLDN VCM VCMI
@@ -26,9 +26,14 @@ ccm VCM VSS 100p
 xamp VDD VSS SUMP SUMN OUTP OUTN VCM ibias VSS VSS CK2 ota
 ecmfb cmset VSS vol='(v(OUTP) + v(OUTN))/2 - v(VCM) + v(xamp.cmreference)'
 rcmfb cmset xamp.cmcontrol 10meg
-rholdp HOLDP xamp.storep 1g
-rholdn HOLDN xamp.storen 1g
+rholdp HOLDP xamp.storep 100meg
+rholdn HOLDN xamp.storen 100meg
 .ends harness
+
+* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and the storage switches'
+* 8u NMOS the DC sweep found no operating point at some corners. The storage gates and summing
+* nodes rest through 100 Mohm, so the 10 Gohm moves them by 1%.
+.option rshunt=1e10
 
 * Switches
 * Copies of sccore's devices with their gates at the on-state drive from VDD or VSS
@@ -47,7 +52,7 @@ xn t VDD s VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Ca, Cb and Cf share the top plate, which meets the summing node through the top switch. Each
 * bottom plate takes its own switch to what it holds in that phase: pass, all three in the
 * conversion pass with d = 0, first and reference_first in the two loops' first transfers.
-* The summing node reaches VCMI through 1 Gohm, a pole near 90 Hz.
+* The summing node reaches VCMI through 100 Mohm, a pole near 900 Hz.
 .subckt amplify SUM OUT VCM VCMI VDD VSS CA CB CF
 xtop t SUM VDD VSS top
 xca t a cap_cmim w=18.26u l=18.26u
@@ -57,7 +62,7 @@ xgb b CB VDD VSS transmission
 xcf t f cap_cmim w=18.26u l=18.26u
 xgf f CF VDD VSS transmission
 cparasitic SUM VSS 50f
-rdc SUM VCMI 1g
+rdc SUM VCMI 100meg
 .ends amplify
 
 * Sampling set, one side

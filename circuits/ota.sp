@@ -85,12 +85,12 @@ xstorep storep VSS cap_cmim w=25.82u l=25.82u
 * The same gate on both sides, so their charge lands as common mode and only its mismatch is
 * differential. Each switch with its 1 pF is a pole inside the storage loop, which crosses over
 * at 12 to 26 MHz. At ss, 1.08 V and -40 C the output common mode of 0.54 V leaves both devices
-* near threshold, and the NMOS carries most of the conductance there, so it is 8u, which puts
-* the pole well above the crossover. The PMOS adds little at that level and stays 2u, which keeps
-* the charge mismatch down.
-xazna OUTN azd storen VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* near threshold, and the NMOS carries most of the conductance there, so it is two 5u fingers,
+* which put the pole well above the crossover. The PMOS adds little at that level and stays 2u,
+* which keeps the charge mismatch down.
+xazna OUTN azd storen VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xazpa OUTN azb storen VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xaznb OUTP azd storep VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xaznb OUTP azd storep VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xazpb OUTP azb storep VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CMFB sense capacitors, 100 fF

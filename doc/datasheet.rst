@@ -132,10 +132,11 @@ ota and sccore are drawn (layout/signal_loop.py) and every transistor bench simu
 Magic's extraction with their parallel fingers merged; the bias, ladder, comparators and clock
 generator are schematics. The transistor figures come from the sign-off run of commit 6cd6e49 on a
 clean clone. The op-amp's storage switches have changed since, so opamp_pm, opamp_cm_pm and
-offset_after_storage come from ``signoff sim`` runs on this version. The model figures come from ``signoff sim
-signoff/adc.toml model`` at each corner on this version, with its block simulations on the same
-extracted cells (run folders build/signoff/adc/spec/model/CORNER in a sign-off run). Each figure
-is the worst over the corners named.
+offset_after_storage come from ``signoff sim`` runs on this version. The model figures come from
+``signoff sim signoff/adc.toml model`` at each corner on commit 9690c64, with its block simulations
+on the extracted cells of that version, whose op-amp had the narrower storage switches; a sign-off
+run prints them for this version (run folders build/signoff/adc/spec/model/CORNER). Each figure is
+the worst over the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -153,12 +154,12 @@ is the worst over the corners named.
    * - opamp_pm: op-amp phase margin, both loops, both amplify configurations and the
        offset-storage loop
      - 55 deg
-     - 65.2 deg (78.5 in the amplify configurations, at ff_cold)
+     - 62.7 deg (78.8 in the amplify configurations, at ff_cold)
      - ss_cold
      - extracted
    * - opamp_cm_pm: common-mode loop phase margin
      - 55 deg
-     - 87.6 deg
+     - 87.1 deg
      - ff_cold
      - extracted
    * - signal_loop_settling at 230 ns
@@ -248,7 +249,7 @@ is the worst over the corners named.
      - schematic copies of the switches
    * - offset_after_storage, mean +- 3 sigma of 20 samples
      - 35 uV
-     - 91 and -90 uV (missed)
+     - 81 and -73 uV (missed)
      - tt, ss_cold
      - extracted
    * - carry_step
@@ -361,9 +362,9 @@ The items below are open, each in signoff/pending with its attempts.
   residue while a reference pass hardly moves. The model carries the same coupling (0.50 to
   0.54 fF from its AC run) and puts the nominal DNL at codes 384 and 640 at -0.14 LSB at ss_cold,
   inside its yield.
-- offset_after_storage reads 91 and -90 uV at tt and 46 and -40 uV at ss_cold (mean +- 3 sigma)
+- offset_after_storage reads 81 and -73 uV at tt and 45 and -39 uV at ss_cold (mean +- 3 sigma)
   against 35 uV. The model draws each op-amp's offset with the sigma of eight samples of the same
-  deck (22 to 24 uV) and still reaches the yield above.
+  deck (22 to 24 uV on commit 9690c64) and still reaches the yield above.
 - At the ff, 1.08 V, 85 C crossing, FIRST's INL from the gain curve is 0.90 LSB against 0.5 LSB,
   and the loop bench at the ff, wcs crossing stops with 'timestep too small' (doc/corners.rst).
 - The model's SNDR at a 1 kHz full-scale input is 55.8 to 57.6 dB against the 58 dB stretch goal.

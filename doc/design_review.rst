@@ -306,7 +306,7 @@ commit that first carried the common-centroid array. The other figures name thei
      - ota_stb, gain_curve and comp_offset take the bias cell; ota_stb takes the loop's switches
        and judges FIRST as well as the conversion pass; a failed operating point now voids a run.
      - ota_stb pm_deg, the worst of FIRST, the conversion pass and each op-amp's offset-storage
-       loop in TRACK, 80.4 at tt and 65.2 at ss_cold, where the storage loop sets it (`signoff sim`
+       loop in TRACK, 80.6 at tt and 62.7 at ss_cold, where the storage loop sets it (`signoff sim`
        on this version); comp_offset 2.67 mV at tt, met.
    * - R28
      - The CMFB reference diode is at the wrong density.

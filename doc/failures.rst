@@ -450,21 +450,31 @@ The storage switches were 1u NMOS and 2u PMOS at the output common mode, 0.54 V 
 and -40 C both devices sit near threshold there, and the switch with its 1 pF made a pole near the
 loop's crossover. On the schematic at ss_cold, the reference op-amp's worst margin went from 24.5
 deg to 35.7, 52.7 and 64.1 deg with both devices two, four and six times wider. Widening the NMOS
-alone did more for its area: 47.3 deg at 4u and 68.0 deg at 8u, with the PMOS at 2u. The NMOS is
-now 8u, which gives 65.2 deg at ss_cold and 83.0 to 84.1 deg at the other corners, extracted
-(`signoff sim` of ota_stb on this version).
+alone did more for its area: 47.3 deg at 4u and 68.0 deg at 8u in one finger, with the PMOS at 2u.
+The NMOS is now two 5u fingers (8u in two fingers gave 58.6 deg on the schematic and 55.9 deg
+extracted), and the storage loops read 62.7 deg at ss_cold and 83.1 to 84.3 deg at the other
+corners, extracted (`signoff sim` of ota_stb on this version).
 
 The wider switch brought a second failure. AZ ends one gate after a clock edge, where CK1 and CK2
-also change and move the outputs' common mode. The 8u switches followed that within about 2 ns,
-and their mismatch stored part of it as a difference: offset_after_storage at ss_cold went from
-+65/-71 uV to +146/-195 uV (mean plus and minus 3 sigma, 20 samples, extracted, `signoff sim` runs
-of offset_storage on the circuits before and after). With AZ in the
+also change and move the outputs' common mode. The wide switches followed that within about 2 ns,
+and their mismatch stored part of it as a difference: with an 8u NMOS, offset_after_storage at
+ss_cold went from +65/-71 uV to +146/-195 uV (mean plus and minus 3 sigma, 20 samples,
+extracted, `signoff sim` runs of offset_storage on the circuits before and after). With AZ in the
 bench ending 21, 41 and 101 ns after the edge instead, it read +70/-59, +54/-53 and +54/-52 uV.
 The storage switches now open through a delay in the op-amp, rppd of about 70 kohm into 1 pF and
-three inverters, 39 to 62 ns after AZ falls over the corners (schematic). A first cut drove the PMOS one
-gate ahead of the NMOS and read +121/-108 uV at tt. With the NMOS opening first the figures are
-+91/-90 uV at tt (+85/-87 over 40 samples) and +46/-40 uV at ss_cold, against +61/-74 and +57/-63
-uV before the change in the sign-off run of 9690c64. Slower edges on the final inverters, 2 um
-long, gave +238/-195 uV at tt and were dropped. At tt the op-amp's own part now follows the
-storage switches' step as they open, times 0.44 (a fit over the 40 samples), so what is left is
-their charge mismatch. offset_after_storage stays listed.
+three inverters, 39 to 62 ns after AZ falls over the corners (schematic). A first cut drove the
+PMOS one gate ahead of the NMOS and read +121/-108 uV at tt. Slower edges on the final
+inverters, 2 um long, gave +238/-195 uV at tt and were dropped. With the NMOS opening first,
+offset_after_storage reads +81/-73 uV at tt and +45/-39 uV at ss_cold, against +61/-74 and
++57/-63 uV before the change in the sign-off run of 9690c64. Over 40 samples at tt with an 8u
+NMOS, the op-amp's own part followed the storage switches' step as they open, times 0.44, so what
+is left at tt is their charge mismatch. offset_after_storage stays listed.
+
+DC sweeps without an operating point after the storage switches widened
+-----------------------------------------------------------------------
+With the storage switches' NMOS at 8u, the DC sweeps of gain_curve, model_dc,
+model_dc_reference and ota_stb's gain found no operating point at some corners, a different
+corner for each bench and each drawing of the device. The same runs with the 1u switch, or
+with every node taking 10 Gohm to ground, converged. These decks now take 10 Gohm from every
+node to ground, as benches/ota_storage.sp does, with the storage gates and ota_stb's summing
+nodes resting through 100 Mohm instead of 1 Gohm, so that the 10 Gohm moves them by 1%.

@@ -69,8 +69,8 @@ version, and the other rows come from the op-amp as it was then.
 | dc_inputs_tt | at most 2 LSB | 0.69 | | | | extracted | met |
 | dc_inputs | at most 2 LSB | 0.69 | 0.61 | 0.37 | 0.77 | extracted | met |
 | conversion_cm (project) | at most 20 mV | 5.9 | 0.66 | 7.4 | 13.7 | extracted | met |
-| opamp_pm | at least 55 deg | 80.4 | 83.0 | 65.2 | 78.5 | extracted, this version | met |
-| opamp_cm_pm | at least 55 deg | 88.7 | 90.0 | 91.8 | 87.6 | extracted, this version | met |
+| opamp_pm | at least 55 deg | 80.6 | 83.1 | 62.7 | 78.8 | extracted, this version | met |
+| opamp_cm_pm | at least 55 deg | 88.4 | 89.7 | 91.7 | 87.1 | extracted, this version | met |
 | signal_loop_settling | at most 0.5 LSB | 0.0012 | 0.071 | 0.0059 | 0.0016 | extracted | met |
 | reference_loop_settling | at most 0.5 LSB | 0.0001 | 0.0061 | 0.0004 | 0.0004 | extracted | met |
 | common_mode (project) | at most 20 mV | 6.0 | 2.4 | 7.0 | 14.3 | extracted | met |
@@ -83,7 +83,7 @@ version, and the other rows come from the op-amp as it was then.
 | power | at most 1.0 mW | 0.55 | | | | extracted | met |
 | bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 91 (-90) | | 46 (-40) | | extracted, this version, 20 samples, mean plus (minus) 3 sigma | pending |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 81 (-73) | | 45 (-39) | | extracted, this version, 20 samples, mean plus (minus) 3 sigma | pending |
 | carry_step (project) | at most 0.2 LSB | | 0.104 | 0.065 | | extracted | met |
 | first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90 on 3645358, doc/corners.rst), listed |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
@@ -96,23 +96,23 @@ version, and the other rows come from the op-amp as it was then.
 | model_inl (stretch) | at most 1 LSB | 0.30 | 0.73 | 0.28 | 0.26 | model | met |
 | model_sndr (stretch) | at least 58 dB | 57.0 | 55.8 | 55.9 | 57.6 | model, noise estimated from .noise | missed, listed |
 
-The model rows and the sequencer rows are not from that run. The model figures come from
-`signoff sim signoff/adc.toml model` at each corner on this version (block simulations on the
-extracted ota and sccore), and model_agreement compares the model's codes for adc_dc's eight
-inputs with the transistor codes of the clean-clone sign-off run of 824bbac, which keeps the same
-circuits; in CI adc_dc prints agree_lsb itself. The sequencer figures come from `signoff sim` of
-seq_reset and seq_flow on this version. doc/datasheet.rst gathers every row for a designer who
-integrates the block, and doc/model.rst describes the model.
+The model rows and the sequencer rows are not from that run. The model figures come from `signoff
+sim signoff/adc.toml model` at each corner on commit 9690c64, before the storage switches changed
+(block simulations on the extracted ota and sccore), and model_agreement compares the model's codes
+for adc_dc's eight inputs with the transistor codes of the clean-clone sign-off run of 824bbac,
+which keeps the same circuits; in CI adc_dc prints agree_lsb itself. The sequencer figures come from
+`signoff sim` of seq_reset and seq_flow on this version. doc/datasheet.rst gathers every row for a
+designer who integrates the block, and doc/model.rst describes the model.
 
 opamp_pm is the worse of two runs of ota_stb. benches/ota_stb.sp closes each op-amp in the signal
-and reference loops' amplify networks, conversion pass and first transfer, and reads 80.4, 83.4,
-90.5 and 78.5 deg at tt, ss_hot, ss_cold and ff_cold. benches/ota_storage.sp holds both loops in
+and reference loops' amplify networks, conversion pass and first transfer, and reads 80.6, 83.7,
+90.6 and 78.8 deg at tt, ss_hot, ss_cold and ff_cold. benches/ota_storage.sp holds both loops in
 TRACK with AZ closed and CK1 or CK2 on, with their own bias cell, sccore cells, comparators, ladder
 and clock generator, and reads each op-amp's offset-storage loop from current injections on either
-side of the storage switch: 84.1, 83.0, 65.2 and 83.7 deg, the reference op-amp with CK1 on being
+side of the storage switch: 84.3, 83.1, 62.7 and 83.8 deg, the reference op-amp with CK1 on being
 the worst at ss_cold (`signoff sim signoff/adc.toml ota_stb` on this version, extracted).
 
-In signal_loop.toml the drawn loop alone reads opamp_pm 79.9, 82.8, 64.5 and 78.1 deg at the four
+In signal_loop.toml the drawn loop alone reads opamp_pm 80.3, 82.8, 62.0 and 78.5 deg at the four
 corners, the storage loop setting it at ss_cold (`signoff sim signoff/signal_loop.toml ota_stb` on
 this version). In the sign-off run of 6cd6e49 it read ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at
 the four corners, and at ss_cold signal settling 0.0089 LSB, common mode 6.95 mV, first transfer
@@ -165,22 +165,20 @@ wiring are drawn net by net, which leaves 24.3 fF of wiring on every top plate o
 5.6 fF on each summing node (Magic's extraction). In ota the storage pair and the CMFB sinks stand
 a b b a. doc/signal_loop_layout.png shows both cells.
 
-Five faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly,
-is caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the
-op-amp's input quad, is caught by LVS. tests/faults/cmfb_reference.patch charges the CMFB refresh
-capacitors from the folding sinks' gate. It is drawn into the layout and moves the drawn op-amp's
-output common mode to 74 mV at ss_cold on ota_cm, the op-amp alone from power-up with its CMFB
-clocks, which the ota_common_mode row of signoff/signal_loop.toml catches.
-tests/faults/storage_switch.patch draws the storage switches' NMOS halves at 1u in place of 8u,
-which leaves the drawn op-amp's offset-storage loop about 24 deg of margin at ss_cold, and the
-opamp_pm row of signoff/signal_loop.toml catches it.
-tests/faults/reference_mirror.patch draws the mirror that feeds the reference loop's op-amp with
-twice its ratio. That op-amp's gain at mid-swing falls from 54.3 to 52.3 dB at ss_cold, the two
-loops lose different fractions on each pass, and the model's yield at ss_cold falls from 99.9% to
-97.5% (model bench runs on this version, with the fault applied by hand to a copy), which
-model_dnl_yield catches.
-Everything not yet met or built is listed in signoff/pending, which CI prints.
-doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
+Five faults are planted. tests/faults/sequencer_sign.patch, a dropped sign in the code assembly, is
+caught by the sequencer bench. tests/faults/quad_cross_drain.patch, a crossed drain in the op-amp's
+input quad, is caught by LVS. tests/faults/cmfb_reference.patch charges the CMFB refresh capacitors
+from the folding sinks' gate. It is drawn into the layout and moves the drawn op-amp's output common
+mode to 74 mV at ss_cold on ota_cm, the op-amp alone from power-up with its CMFB clocks, which the
+ota_common_mode row of signoff/signal_loop.toml catches. tests/faults/storage_switch.patch draws the
+storage switches' NMOS halves as one 1u finger in place of two 5u fingers, as before the
+offset-storage loop was measured, and the opamp_pm row of signoff/signal_loop.toml must catch its
+low margin at ss_cold. tests/faults/reference_mirror.patch draws the mirror that feeds the reference
+loop's op-amp with twice its ratio. That op-amp's gain at mid-swing falls from 54.3 to 52.3 dB at
+ss_cold, the two loops lose different fractions on each pass, and the model's yield at ss_cold falls
+from 99.9% to 97.5% (model bench runs on commit 9690c64, with the fault applied by hand to a copy),
+which model_dnl_yield catches. Everything not yet met or built is listed in signoff/pending, which
+CI prints. doc/design_review.rst holds the review table, doc/corners.rst the crossings, and
 doc/failures.rst the design failures met so far.
 
 ## Use
