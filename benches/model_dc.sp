@@ -13,8 +13,8 @@ rholdp VCM xamp.storep 100meg
 rholdn VCM xamp.storen 100meg
 .ends harness
 
-* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and the storage switches'
-* 8u NMOS the DC sweeps found no operating point at some corners. The storage gates rest
+* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and a storage-switch NMOS
+* of 8u, in one finger or two, the DC sweeps found no operating point at some corners. The storage gates rest
 * through 100 Mohm, so the 10 Gohm moves them by 1%.
 .option rshunt=1e10
 

@@ -30,8 +30,8 @@ rholdp HOLDP xamp.storep 100meg
 rholdn HOLDN xamp.storen 100meg
 .ends harness
 
-* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and the storage switches'
-* 8u NMOS the DC sweep found no operating point at some corners. The storage gates and summing
+* Every node takes 10 Gohm to ground, as in ota_storage. With 1 Tohm and a storage-switch NMOS
+* of 8u, in one finger or two, the DC sweep found no operating point at some corners. The storage gates and summing
 * nodes rest through 100 Mohm, so the 10 Gohm moves them by 1%.
 .option rshunt=1e10
 
