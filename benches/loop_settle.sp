@@ -262,8 +262,8 @@ let release_after_top_ns = 1e9 * vecmin(release_gap)
 * Figures
 let lsb = 1/1024
 let settle_ns = 1e9*(read_at - phase_start)
-let sig_err_lsb = abs(sig_short - sig_long) / lsb
-let ref_err_lsb = abs(ref_short - ref_long) / lsb
+let sig_first_err_lsb = abs(sig_short - sig_long) / lsb
+let ref_first_err_lsb = abs(ref_short - ref_long) / lsb
 let sig_residue_mv = sig_long * 1000
 let ref_residue_mv = ref_long * 1000
 let cm = vector(7)
@@ -299,7 +299,7 @@ let first_gain_pct = 100 * gain[0]
 let plus_gain_pct = 100 * gain[1]
 let minus_gain_pct = 100 * gain[2]
 print release_after_top_ns
-print sig_err_lsb ref_err_lsb settle_ns sig_residue_mv ref_residue_mv out_cm_mv vcmi_dev_mv
+print sig_first_err_lsb ref_first_err_lsb settle_ns sig_residue_mv ref_residue_mv out_cm_mv vcmi_dev_mv
 print first_transfer_err_pct first_ratio_err_pct reference_gain_pct first_gain_pct plus_gain_pct minus_gain_pct
 
 * Passes

@@ -8,8 +8,6 @@ figure of the opamp_pm row, is the worse of the two decks' margins.
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,21 +38,6 @@ def collect(folder):
             for name, (_, wanted) in DECKS.items()}
 
 
-def start_both(runs):
-    """Both decks at once, as signoff starts a deck bench, without waiting for free cores: a wait
-    here holds one of signoff's jobs, and the checks queued behind it, for as long as another
-    configuration's runs fill the machine."""
-    command = ["ngspice", "-b", "run.sp"]
-    if shutil.which("stdbuf"):
-        # Without line buffering a message on stderr can land inside a printed number.
-        command = ["stdbuf", "-oL", *command]
-    processes = {}
-    for name, folder in runs.items():
-        with open(folder / "run.log", "w") as log:
-            processes[name] = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return {name: process.wait() for name, process in processes.items()}
-
-
 def simulate(folder):
     settings = blocks.environment()
     folder = Path(folder)
@@ -69,7 +52,7 @@ def simulate(folder):
         blocks.write_run(folder / name, f"ota_stb {name} at {settings['SIGNOFF_CORNER']}", header, netlist, body,
                          settings["SIGNOFF_VDD"])
         runs[name] = folder / name
-    codes = start_both(runs)
+    codes = blocks.start_together(runs)
     if failed := [f"run {name}: ngspice exited with {code}" for name, code in codes.items() if code]:
         raise blocks.RunFailed("; ".join(failed) + f" (logs in {folder})")
     return collect(folder)

@@ -4,7 +4,9 @@ import json
 import math
 import os
 import re
+import shutil
 import statistics
+import subprocess
 import sys
 import threading
 import time
@@ -374,6 +376,21 @@ def write_run(folder, title, header, netlist, body, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     deck = [title, f'.include "{header}"', f'.include "{netlist}"', body, f".param vdd={vdd}", ".end", ""]
     (folder / "run.sp").write_text("\n".join(deck))
+
+
+def start_together(runs):
+    """Every deck in runs at once, as signoff starts a deck bench, without waiting for free cores: a
+    wait here holds one of signoff's jobs, and the checks queued behind it, for as long as another
+    configuration's runs fill the machine. The exit code of each run."""
+    command = ["ngspice", "-b", "run.sp"]
+    if shutil.which("stdbuf"):
+        # Without line buffering a message on stderr can land inside a printed number.
+        command = ["stdbuf", "-oL", *command]
+    processes = {}
+    for name, folder in runs.items():
+        with open(folder / "run.log", "w") as log:
+            processes[name] = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return {name: process.wait() for name, process in processes.items()}
 
 
 def run_all(runs, limit):
