@@ -5,7 +5,8 @@ benches/loop_settle.sp stretches the first pass after FIRST, where the reference
 first transfer, and reads the common mode, VCMI, the first transfers and the passes' weights.
 benches/pass_settle.sp runs every half period from FIRST on for 500 ns and reads recirculating
 passes with d = +1 and d = -1 at the largest step. sig_err_lsb and ref_err_lsb, the figures of
-the settling rows, are the worse of the two decks for each loop.
+the settling rows, are the worse of the two decks for each loop. A deck that stops with
+'timestep too small' is run once more with a smaller largest step.
 """
 
 import os
@@ -26,7 +27,7 @@ FIRST = ("release_after_top_ns", "sig_first_err_lsb", "ref_first_err_lsb", "sett
          "second_b_lsb")
 PASSES = ("sig_pass_err_lsb", "ref_pass_err_lsb", "pass_settle_ns", "rise_before_mv", "rise_after_mv",
           "fall_before_mv", "fall_after_mv",
-          *[f"{loop}_pass{number}_lsb" for loop in ("rise", "fall", "rise_ref", "fall_ref") for number in range(1, 5)])
+          *[f"{loop}_pass{number}_lsb" for loop in ("rise", "fall", "rise_ref", "fall_ref") for number in range(1, 4)])
 # Run name: deck, figures
 DECKS = {"first": ("benches/loop_settle.sp", FIRST), "passes": ("benches/pass_settle.sp", PASSES)}
 
@@ -44,6 +45,29 @@ def collect(folder):
             for name, (_, wanted) in DECKS.items()}
 
 
+def smaller_step(name, deck):
+    """The deck with its transient's largest step cut to four fifths."""
+    found = re.search(r"(?m)^(\.tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)n(\s+uic\s*)$", deck)
+    if not found:
+        raise blocks.RunFailed(f"run {name}: its deck has no '.tran ... STEPn uic' line")
+    step = float(found[2]) * 0.8
+    return deck[:found.start()] + f"{found[1]}{step:.3g}n{found[3]}" + deck[found.end():]
+
+
+def retry_stopped(runs, codes):
+    """Runs that stopped with 'timestep too small' once more with a smaller largest step, their first
+    logs kept as run.stopped.log. A second stop, or any other failure, still fails the bench."""
+    again = {}
+    for name, code in codes.items():
+        log = runs[name] / "run.log"
+        if code and "timestep too small" in log.read_text(errors="replace").lower():
+            log.rename(runs[name] / "run.stopped.log")
+            deck = runs[name] / "run.sp"
+            deck.write_text(smaller_step(name, deck.read_text()))
+            again[name] = runs[name]
+    return {**codes, **blocks.start_together(again)} if again else codes
+
+
 def simulate(folder):
     settings = blocks.environment()
     folder = Path(folder)
@@ -58,7 +82,7 @@ def simulate(folder):
         blocks.write_run(folder / name, f"loop_settle {name} at {settings['SIGNOFF_CORNER']}", header, netlist, body,
                          settings["SIGNOFF_VDD"])
         runs[name] = folder / name
-    codes = blocks.start_together(runs)
+    codes = retry_stopped(runs, blocks.start_together(runs))
     if failed := [f"run {name}: ngspice exited with {code}" for name, code in codes.items() if code]:
         raise blocks.RunFailed("; ".join(failed) + f" (logs in {folder})")
     return collect(folder)

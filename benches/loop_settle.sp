@@ -197,9 +197,9 @@ bvcmienddev vcmienddev 0 v={abs(v(vcmiend) - v(vcmiidle))}
 run
 
 * Settling, 230 ns into the measured half period
-* The phase starts later at the slow corner (25 ns after the edge at ss_cold), and there the edge
-* that ends it comes before 230 ns. The residues are then read 0.5 ns before that edge, where
-* the next set samples them, so the loop is held to the time it really has.
+* If the phase starts more than 19.5 ns after its edge, the edge that ends it comes before 230 ns.
+* The residues are then read 0.5 ns before that edge, where the next set samples them, so the
+* loop is held to the time it really has.
 let half_edge = start + 5.5e-6
 meas tran supply find v(vdd) at=$&start
 let vdd_half = supply/2

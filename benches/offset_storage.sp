@@ -42,7 +42,7 @@ raz azsource az 100
 * Switch phases
 * Each phase comes in both polarities through 100 ohm with 1 ns edges. TRACK phases are on from
 * power-up. As in the clock generator, the top plates open on the early phase, 3 ns ahead of the
-* bottom plates, and the amplify phase closes 15 ns after its clock edge.
+* bottom plates, and the amplify phase closes 9 ns after its clock edge.
 .subckt held on onb finish=1
 vtrue true 0 pwl(0 0 100n {vdd} {finish} {vdd} {finish + 1n} 0)
 vcomplement complement 0 pwl(0 0 {finish} 0 {finish + 1n} {vdd})
@@ -62,9 +62,9 @@ xearly tv tvb held finish={track_end}
 * bottom plates track VCM and Cf is reset
 xtrack trk trkb held finish={track_end + 3n}
 * summing nodes held at VCMI whenever no set is on the op-amp
-xfree free freeb held finish={amplify + 15n}
+xfree free freeb held finish={amplify + 9n}
 * amplify: top plates to the summing nodes, Ca and Cb to VCM (d = 0), Cf to the output
-xamplify amp ampb window begin={amplify + 15n} finish={reading + 10n}
+xamplify amp ampb window begin={amplify + 9n} finish={reading + 10n}
 
 * Op-amp
 xamp vdd 0 sumn sump outp outn vcm ibias az ck1 ck2 ota

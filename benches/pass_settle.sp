@@ -27,7 +27,7 @@ crefn vrefn 0 100p
 * second pass takes d = +1 to -0.24 V, a step of 0.74 R on signal set A and reference set B. The
 * falling pair takes FIRST at -0.0325 V and reaches -0.13 V after two passes with d = 0, and its
 * third pass takes d = -1 to +0.24 V, the same step with the other sign on signal set B and
-* reference set A. The passes after those take the next decision of a conversion.
+* reference set A. The rising pair's third pass takes d = -1, the next decision of a conversion.
 vrisep risepsource 0 {vdd/2 + 0.0325}
 rrisep risepsource risep 100
 crisep risep 0 20p
@@ -62,17 +62,14 @@ rzero zero 0 100
 
 * Decisions
 * Each is set 5 ns after the edge that starts its pass, while that pass's amplify phase is off.
-* Rising pair: 0, +1, -1, 0. Falling pair: 0, 0, -1, +1.
+* Rising pair: 0, +1, -1. Falling pair: 0, 0, -1.
 vrisehigh risehighsource 0 pwl(0 0 {start+6.005u} 0 {start+6.006u} {vdd} {start+6.505u} {vdd}
 + {start+6.506u} 0)
-vriselow riselowsource 0 pwl(0 0 {start+6.505u} 0 {start+6.506u} {vdd} {start+7.005u} {vdd}
-+ {start+7.006u} 0)
-vfallhigh fallhighsource 0 pwl(0 0 {start+7.005u} 0 {start+7.006u} {vdd})
-vfalllow falllowsource 0 pwl(0 0 {start+6.505u} 0 {start+6.506u} {vdd} {start+7.005u} {vdd}
-+ {start+7.006u} 0)
+vriselow riselowsource 0 pwl(0 0 {start+6.505u} 0 {start+6.506u} {vdd})
+vfalllow falllowsource 0 pwl(0 0 {start+6.505u} 0 {start+6.506u} {vdd})
 rrisehigh risehighsource risehigh 100
 rriselow riselowsource riselow 100
-rfallhigh fallhighsource fallhigh 100
+rfallhigh fallhigh 0 100
 rfalllow falllowsource falllow 100
 
 * Shared cells
@@ -128,31 +125,33 @@ briseref riseref 0 v={v(routp) - v(routn)}
 bfall fall 0 v={v(foutp) - v(foutn)}
 bfallref fallref 0 v={v(qoutp) - v(qoutn)}
 
-* The step is held to 0.5 ns, as in loop_settle, for the clock generator's delay lines.
+* The step is held to 0.4 ns for the clock generator's delay lines. At 0.5 ns, as in loop_settle,
+* the tt run stopped with 'timestep too small' about 20 ns after a clock edge, and with 100 pF on
+* the supply the ff_cold run did. The run ends with the third pass, after the largest steps.
 .option method=gear klu
 .save v(rise) v(riseref) v(fall) v(fallref) v(lc) v(hc) v(vdd)
-.tran 5n {start+7.5u-0.2n} 0 0.5n uic
+.tran 5n {start+7u-0.2n} 0 0.4n uic
 
 .control
 run
 
 * Passes
-* Pass k starts at the clock edge start + 5 us + k 500 ns, in a low half for odd k and a high
-* half for even k. Its residue is read 230 ns after its amplify phase starts, or 0.5 ns before
+* Pass k starts at the clock edge start + 5 us + k 500 ns, in a low half for odd k and in the
+* high half for k = 2. Its residue is read 230 ns after its amplify phase starts, or 0.5 ns before
 * the ordinary edge 250 ns after its own if that comes first, where the next set samples it in a
 * conversion. Its final value is read 490 ns after its edge.
 meas tran supply find v(vdd) at=$&start
 let vdd_half = supply/2
 let lsb = 1/1024
-let rise_error = vector(4)
-let rise_ref_error = vector(4)
-let fall_error = vector(4)
-let fall_ref_error = vector(4)
-let rise_final = vector(4)
-let fall_final = vector(4)
-let settle = vector(4)
+let rise_error = vector(3)
+let rise_ref_error = vector(3)
+let fall_error = vector(3)
+let fall_ref_error = vector(3)
+let rise_final = vector(3)
+let fall_final = vector(3)
+let settle = vector(3)
 let pass = 0
-while pass < 4
+while pass < 3
   let edge = start + 5.5e-6 + pass*0.5e-6
   if pass = 0 or pass = 2
     meas tran phase_start when v(lc)=$&vdd_half rise=1 from=$&edge
@@ -209,15 +208,11 @@ let rise_pass3_lsb = rise_error[2]
 let fall_pass3_lsb = fall_error[2]
 let rise_ref_pass3_lsb = rise_ref_error[2]
 let fall_ref_pass3_lsb = fall_ref_error[2]
-let rise_pass4_lsb = rise_error[3]
-let fall_pass4_lsb = fall_error[3]
-let rise_ref_pass4_lsb = rise_ref_error[3]
-let fall_ref_pass4_lsb = fall_ref_error[3]
 print sig_pass_err_lsb ref_pass_err_lsb pass_settle_ns
 print rise_before_mv rise_after_mv fall_before_mv fall_after_mv
-print rise_pass1_lsb rise_pass2_lsb rise_pass3_lsb rise_pass4_lsb
-print fall_pass1_lsb fall_pass2_lsb fall_pass3_lsb fall_pass4_lsb
-print rise_ref_pass1_lsb rise_ref_pass2_lsb rise_ref_pass3_lsb rise_ref_pass4_lsb
-print fall_ref_pass1_lsb fall_ref_pass2_lsb fall_ref_pass3_lsb fall_ref_pass4_lsb
+print rise_pass1_lsb rise_pass2_lsb rise_pass3_lsb
+print fall_pass1_lsb fall_pass2_lsb fall_pass3_lsb
+print rise_ref_pass1_lsb rise_ref_pass2_lsb rise_ref_pass3_lsb
+print fall_ref_pass1_lsb fall_ref_pass2_lsb fall_ref_pass3_lsb
 .endc
 .end

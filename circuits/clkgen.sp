@@ -85,7 +85,7 @@ xw5 c0 active cg VDD VSS clkgen_and
 * Delays
 * rppd into cap_cmim gives corner spread of the kit's sheet resistance and MIM density only
 * (about 10% each), where an inverter chain of this length would drift with every transistor.
-* The taps are 1, 2.5, 6, 15 and 16 ns after each edge of cg, which drives the resistors directly.
+* The taps are 1, 2.5, 6, 9, 15 and 16 ns after each edge of cg, which drives the resistors directly.
 xd1r cg d1b VSS rppd w=0.5u l=6u
 xd1c d1b VSS cap_cmim w=17.3u l=17.3u
 xd1d d1b d1c VDD VSS clkgen_inverter
@@ -101,6 +101,14 @@ xd6c d6b VSS cap_cmim w=17.3u l=17.3u
 xd6d d6b d6c VDD VSS clkgen_inverter
 xd6e d6c c6 VDD VSS clkgen_inverter
 
+* The phases' tap. With the gates after it the phases start 13 ns after the clock edge at tt and
+* 18 ns at ss and 1.08 V, so the loops have 230 ns before the next edge at every corner. On the
+* comparators' 15 ns tap they started 26 ns after the edge at ss and left 220 ns.
+xd9r cg d9b VSS rppd w=0.5u l=56u
+xd9c d9b VSS cap_cmim w=17.3u l=17.3u
+xd9d d9b d9c VDD VSS clkgen_inverter
+xd9e d9c c9 VDD VSS clkgen_inverter
+
 xd15r cg d15b VSS rppd w=0.5u l=93u
 xd15c d15b VSS cap_cmim w=17.3u l=17.3u
 xd15d d15b d15c VDD VSS clkgen_inverter
@@ -112,11 +120,12 @@ xd16d d16b d16c VDD VSS clkgen_inverter
 xd16e d16c c16 VDD VSS clkgen_inverter
 
 * Raw phases
-* Each rises 15 ns after its edge; the early version falls at the next edge, the main one 2.5 ns later.
-xhe cg c15 he VDD VSS clkgen_and
-xhm c25 c15 hm VDD VSS clkgen_and
-xle cg c15 le VDD VSS clkgen_nor
-xlm c25 c15 lmb VDD VSS clkgen_nor
+* Each rises 9 ns after its edge, while the comparators still hold their inputs' reset. The early
+* version falls at the next edge, the main one 2.5 ns later.
+xhe cg c9 he VDD VSS clkgen_and
+xhm c25 c9 hm VDD VSS clkgen_and
+xle cg c9 le VDD VSS clkgen_nor
+xlm c25 c9 lmb VDD VSS clkgen_nor
 xlmo lmb lmn VDD VSS clkgen_inverter
 xlmp lmn lm VDD VSS clkgen_driver
 xleo le len VDD VSS clkgen_inverter

@@ -73,7 +73,10 @@ Conversion timing
 -----------------
 
 A conversion takes 20 clock periods (10 us) and the next one follows at once. Each half period is
-250 ns, of which a 15 ns gap lets the comparators regenerate and 230 ns are for settling.
+250 ns. The comparators latch 2.5 ns after the clock edge, and the amplify phases start on a 9 ns
+tap of the clock generator, 9.9, 13.0, 18.0 and 18.5 ns after the edge at ff_cold, tt, ss_hot and
+ss_cold (loop_settle, `signoff sim` on this version), so each loop has 230 ns to settle at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -162,14 +165,14 @@ the worst over the corners named.
      - 87.1 deg
      - ff_cold
      - extracted
-   * - signal_loop_settling at 230 ns
+   * - signal_loop_settling at 230 ns, recirculating passes with d = +-1 included
      - 0.5 LSB
-     - 0.071 LSB
+     - 0.425 LSB
      - ss_hot
      - extracted
    * - reference_loop_settling at 230 ns
      - 0.5 LSB
-     - 0.0061 LSB
+     - 0.082 LSB
      - ss_hot
      - extracted
    * - comparator_offset, sigma of 50 samples
@@ -362,7 +365,7 @@ The items below are open, each in signoff/pending with its attempts.
   residue while a reference pass hardly moves. The model carries the same coupling (0.50 to
   0.54 fF from its AC run) and puts the nominal DNL at codes 384 and 640 at -0.14 LSB at ss_cold,
   inside its yield.
-- offset_after_storage reads 81 and -73 uV at tt and 45 and -39 uV at ss_cold (mean +- 3 sigma)
+- offset_after_storage reads 81 and -73 uV at tt and 45 and -40 uV at ss_cold (mean +- 3 sigma)
   against 35 uV. The model draws each op-amp's offset with the sigma of eight samples of the same
   deck (22 to 24 uV on commit 9690c64) and still reaches the yield above.
 - At the ff, 1.08 V, 85 C crossing, FIRST's INL from the gain curve is 0.90 LSB against 0.5 LSB,

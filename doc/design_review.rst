@@ -208,10 +208,9 @@ and sccore drawn and extracted, recorded in the README.
      - Serious
      - loop_settle now makes the full 250 mV first transfer. The 9u/18u switches add about 0.19 pF
        to the reference loop's load.
-     - ref_err_lsb 0.0011 LSB at ss_cold and 0.011 LSB at ss_hot, read at the phase end
-       (extracted, sign-off run of f7f7026), met against 0.5 LSB. At the slow corners the phase
-       starts up to 26 ns after its edge, so the loops have about 224 ns, and the bench reads them
-       there.
+     - loop_settle, recirculating passes with d = +-1 included: ref_err_lsb 0.082 and sig_err_lsb
+       0.425 LSB at ss_hot, met against 0.5 LSB. The phases start at most 18.5 ns after the edge,
+       leaving 230 ns (extracted, `signoff sim` on this version).
    * - R18
      - Eight runs from rest are eight first conversions.
      - Serious

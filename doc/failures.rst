@@ -478,3 +478,36 @@ corner for each bench and each drawing of the device. The same runs with the 1u 
 with every node taking 10 Gohm to ground, converged. These decks now take 10 Gohm from every
 node to ground, as benches/ota_storage.sp does, with the storage gates and ota_stb's summing
 nodes resting through 100 Mohm instead of 1 Gohm, so that the 10 Gohm moves them by 1%.
+
+Signal loop short of settling in recirculating passes
+-----------------------------------------------------
+loop_settle read the signal loop only in the first pass after FIRST, where the reference loop
+makes its first transfer with two of its three capacitors as feedback. In a recirculating pass
+with d = +1 or -1 the signal set's bottom plates land on the reference op-amp's outputs, whose
+loop is then closed through Cf alone, and the signal residue settles behind that loop's recovery.
+benches/pass_settle.sp now reads such passes at the largest step that the thresholds allow. On
+the circuit before the fix it read 0.531 LSB at ss_hot against 0.5 LSB, with d = -1 on signal
+set B, and 0.475 LSB with d = +1 on set A (`signoff sim` of loop_settle at ss_hot on 67eb57b,
+ota and sccore extracted). The phases there started 26.9 ns after the clock edge, as the clock
+generator's 15 ns tap and the gates after it stretch at ss, 1.08 V, so the loops had 220 ns
+instead of 230 ns. Read past the edge in the same run, the error fell with a time constant of
+about 32 ns.
+
+Three changes were tried, each with ota and sccore extracted in `signoff sim` runs of working
+copies.
+
+1. The reference op-amp on 15 uA instead of 10 uA, from six units of each half in the bias
+   cell's IOTA2. The error fell to 0.167 LSB at ss_hot, but at ss_cold the op-amp's gain at 15 uA
+   is 53.2 dB against 54.4 dB (model bench), so the two loops' pass gains parted by 0.18%.
+   pass_error went from 0.415 LSB (clean-clone sign-off run of be900d2) to 0.647 LSB at ss_cold
+   against 0.5 LSB, and pass_step from 0.24 to 0.47 LSB. Recirculation cancels only what both op-amps share.
+2. Both op-amps on 15 uA. first_inl went to 1.99 LSB at ss_hot against 0.5 LSB (gain_curve), as
+   the op-amp's gain at the edge of the signal swing collapses at that current.
+3. The fix: the phases take a tap of their own in the clock generator, 9 ns after the edge,
+   while the comparators keep their 6, 15 and 16 ns taps. The phases start 13.0 ns after the
+   edge at tt and 18.0 and 18.5 ns at ss_hot and ss_cold, so the loops have 230 ns at every
+   corner. The recirculating passes read 0.050, 0.425, 0.106 and 0.0015 LSB for the signal loop
+   at tt, ss_hot, ss_cold and ff_cold, and at most 0.082 LSB for the reference loop, at ss_hot
+   (runs of the passes deck on ota and sccore extracted, at ss with the step held to 0.5 ns, at tt
+   and ff_cold to 0.4 ns, as the deck now is). pass_error reads 0.436 LSB at ss_cold, and adc_dc at
+   ss_cold gives the same codes as before (`signoff sim` on this version).

@@ -31,7 +31,7 @@ last decision against zero completes the 1024 codes.
 | comparator | circuits/comparator.sp | 100 fF input capacitors reset onto the threshold, PMOS preamplifier, latch, output latch |
 | bias | circuits/bias.sp | beta multiplier with start-up, op-amp and comparator currents, VCMI through a shunt buffer with a 20 uA source |
 | ladder | circuits/ladder.sp | rppd ladder for the +-R/4 thresholds, shorted for the last decision |
-| clkgen | circuits/clkgen.sp | non-overlapping phases with early versions, gated by the modes, phase enables cleared outside the conversion window, and comparator strobes |
+| clkgen | circuits/clkgen.sp | non-overlapping phases with early versions on a 9 ns tap of their own, gated by the modes, phase enables cleared outside the conversion window, and comparator strobes |
 | adc_core | circuits/adc_core.sp | both loops, both comparators, ladder, bias and clock generator |
 | sequencer | rtl/sequencer.sv | conversion timing, decisions captured on both edges, code assembly |
 | layout | layout/signal_loop.py | draws ota and sccore from the kit's PCells into build/gds (`make layout`) |
@@ -60,9 +60,10 @@ their own in signoff/signal_loop.toml, on Magic's extraction as it comes. Every 
 from the sign-off run of commit 6cd6e49 on a clean clone (`.ci/run` with an empty HOME), which took
 74 minutes on 8 cores. adc.toml ended SIGNOFF OPEN, with only listed items failing, and
 signal_loop.toml ended SIGNOFF PASS. The comparator_offset row runs at tt only. Since that run the
-op-amp's storage switches have become wider and open later (doc/failures.rst), so the rows that
-this changes, opamp_pm, opamp_cm_pm and offset_after_storage, come from `signoff sim` runs on this
-version, and the other rows come from the op-amp as it was then.
+op-amp's storage switches have become wider and open later, and the loops' amplify phases start
+on a tap of their own, 9 ns after the clock edge instead of 15 ns (doc/failures.rst). The rows
+that these change, opamp_pm, opamp_cm_pm, offset_after_storage and loop_settle's rows, come from
+`signoff sim` runs on this version, and the other rows come from the circuit as it was then.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -71,19 +72,19 @@ version, and the other rows come from the op-amp as it was then.
 | conversion_cm (project) | at most 20 mV | 5.9 | 0.66 | 7.4 | 13.7 | extracted | met |
 | opamp_pm | at least 55 deg | 80.6 | 83.1 | 62.7 | 78.8 | extracted, this version | met |
 | opamp_cm_pm | at least 55 deg | 88.4 | 89.7 | 91.7 | 87.1 | extracted, this version | met |
-| signal_loop_settling | at most 0.5 LSB | 0.0012 | 0.071 | 0.0059 | 0.0016 | extracted | met |
-| reference_loop_settling | at most 0.5 LSB | 0.0001 | 0.0061 | 0.0004 | 0.0004 | extracted | met |
-| common_mode (project) | at most 20 mV | 6.0 | 2.4 | 7.0 | 14.3 | extracted | met |
-| vcmi (project) | at most 15 mV | 0.58 | 3.5 | 0.88 | 0.22 | extracted | met |
-| first_transfer (project) | at most 2% | 0.51 | 0.68 | 0.45 | 0.42 | extracted | met |
-| first_ratio (project) | at most 1% | 0.039 | 0.071 | 0.042 | 0.039 | extracted | met |
-| pass_step (project) | at most 0.2 LSB | 0.253 | 0.145 | 0.259 | 0.305 | extracted | missed at three corners, pending |
-| pass_error (project) | at most 0.5 LSB | 0.183 | 0.154 | 0.430 | 0.204 | extracted | met |
+| signal_loop_settling | at most 0.5 LSB | 0.050 | 0.425 | 0.106 | 0.0019 | extracted, this version | met |
+| reference_loop_settling | at most 0.5 LSB | 0.0094 | 0.082 | 0.022 | 0.0005 | extracted, this version | met |
+| common_mode (project) | at most 20 mV | 6.0 | 2.0 | 7.1 | 14.2 | extracted, this version | met |
+| vcmi (project) | at most 15 mV | 0.79 | 3.4 | 0.44 | 0.29 | extracted, this version | met |
+| first_transfer (project) | at most 2% | 0.57 | 0.74 | 0.50 | 0.49 | extracted, this version | met |
+| first_ratio (project) | at most 1% | 0.037 | 0.076 | 0.039 | 0.036 | extracted, this version | met |
+| pass_step (project) | at most 0.2 LSB | 0.258 | 0.189 | 0.237 | 0.315 | extracted, this version | missed at three corners, pending |
+| pass_error (project) | at most 0.5 LSB | 0.192 | 0.183 | 0.436 | 0.213 | extracted, this version | met |
 | comparator_offset | sigma at most 5 mV | 2.67 (50 samples) | | | | schematic | met |
 | power | at most 1.0 mW | 0.55 | | | | extracted | met |
 | bias_startup | at most 10 us | 0.52 | 0.62 | 1.54 | 0.43 | schematic, 0.1 us ramp (0 for 100 us) | met |
 | switch_rc (project) | at most 5 ns | 1.18 | 2.78 | 4.53 | 0.64 | copies of the switches | met |
-| offset_after_storage (project) | 3 sigma at most 35 uV | 81 (-73) | | 45 (-39) | | extracted, this version, 20 samples, mean plus (minus) 3 sigma | pending |
+| offset_after_storage (project) | 3 sigma at most 35 uV | 81 (-73) | | 45 (-40) | | extracted, this version, 20 samples, mean plus (minus) 3 sigma | pending |
 | carry_step (project) | at most 0.2 LSB | | 0.104 | 0.065 | | extracted | met |
 | first_inl (project) | at most 0.5 LSB | 0.032 | 0.267 | 0.038 | 0.024 | extracted | met at the four corners, missed at the ff, 1.08 V, 85 C crossing (0.90 on 3645358, doc/corners.rst), listed |
 | sequencer_bench | 0 failures | 0 | | | | Icarus | met |
@@ -114,14 +115,23 @@ the worst at ss_cold (`signoff sim signoff/adc.toml ota_stb` on this version, ex
 
 In signal_loop.toml the drawn loop alone reads opamp_pm 80.3, 82.8, 62.0 and 78.5 deg at the four
 corners, the storage loop setting it at ss_cold (`signoff sim signoff/signal_loop.toml ota_stb` on
-this version). In the sign-off run of 6cd6e49 it read ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at
-the four corners, and at ss_cold signal settling 0.0089 LSB, common mode 6.95 mV, first transfer
-0.47% and first ratio 0.034%.
+this version). In the sign-off run of 6cd6e49, before loop_settle read recirculating passes and
+before the phases' own tap, it read ota_common_mode 5.6, 0.73, 8.1 and 13.1 mV at the four
+corners, and at ss_cold signal settling 0.0089 LSB, common mode 6.95 mV, first transfer 0.47% and
+first ratio 0.034%.
 
 Extracted means ota and sccore drawn and extracted, with the other cells as schematics. A merged
 device takes one draw of width and length for all its fingers, as the schematic's multi-finger
 devices do, while its threshold and mobility terms scale with the total area either way. Each
 loop_settle figure comes from one run a corner, from rest with the 3 us reset.
+
+loop_settle runs two decks. benches/loop_settle.sp stretches the first pass after FIRST, where the
+reference loop makes its first transfer, and benches/pass_settle.sp runs every half period from
+FIRST on for 500 ns and reads recirculating passes with d = +1 and d = -1 at the largest step that
+the thresholds allow. The settling rows take the worse of the two, which is the recirculating pass
+at every corner but ff_cold. The passes deck's figures at ss_hot and ss_cold come from runs with
+its step held to 0.5 ns, and those at tt and ff_cold from runs with 0.4 ns, as the deck now is.
+A run that stops with 'timestep too small' is run once more with a step four fifths as long.
 
 adc_dc converts the eight DC inputs (differential volts) as four pairs from rest, the lowest then
 the highest, and so on across the range. In the sign-off run the codes at tt were these, and at
