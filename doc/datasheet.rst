@@ -133,13 +133,15 @@ Results
 
 ota and sccore are drawn (layout/signal_loop.py) and every transistor bench simulates them from
 Magic's extraction with their parallel fingers merged; the bias, ladder, comparators and clock
-generator are schematics. The transistor figures come from the sign-off run of commit 6cd6e49 on a
-clean clone. The op-amp's storage switches have changed since, so opamp_pm, opamp_cm_pm and
-offset_after_storage come from ``signoff sim`` runs on this version. The model figures come from
-``signoff sim signoff/adc.toml model`` at each corner on commit 9690c64, with its block simulations
-on the extracted cells of that version, whose op-amp had the narrower storage switches; a sign-off
-run prints them for this version (run folders build/signoff/adc/spec/model/CORNER). Each figure is
-the worst over the corners named.
+generator are schematics. The kit's model gives a merged device less drain and gate capacitance
+than its fingers as separate devices, and with the fingers kept apart the signal loop's
+recirculating passes miss 0.5 LSB at ss_hot. The transistor figures come from the sign-off run of
+commit 6cd6e49 on a clean clone. The op-amp's storage switches have changed since, so opamp_pm,
+opamp_cm_pm and offset_after_storage come from ``signoff sim`` runs on this version. The model
+figures come from ``signoff sim signoff/adc.toml model`` at each corner on commit 9690c64, with its
+block simulations on the extracted cells of that version, whose op-amp had the narrower storage
+switches; a sign-off run prints them for this version (run folders
+build/signoff/adc/spec/model/CORNER). Each figure is the worst over the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +239,9 @@ the worst over the corners named.
      - extracted
    * - pass_step: DNL written at +R/4 by the first pass
      - 0.2 LSB
-     - 0.305 LSB (missed)
+     - 0.315 LSB (missed)
      - ff_cold
-     - extracted
+     - extracted, this version
    * - pass_error
      - 0.5 LSB
      - 0.43 LSB
@@ -359,12 +361,12 @@ Not yet met
 
 The items below are open, each in signoff/pending with its attempts.
 
-- pass_step, the DNL that the first pass writes at +R/4, reads 0.253, 0.145, 0.259 and 0.305 LSB
-  at tt, ss_hot, ss_cold and ff_cold against 0.2 LSB. The input pair's gate-drain capacitance takes
-  a charge that follows the output's change within a pass, and a signal pass starts from the last
-  residue while a reference pass hardly moves. The model carries the same coupling (0.50 to
-  0.54 fF from its AC run) and puts the nominal DNL at codes 384 and 640 at -0.14 LSB at ss_cold,
-  inside its yield.
+- pass_step, the DNL that the first pass writes at +R/4, reads 0.258, 0.189, 0.237 and 0.315 LSB at
+  tt, ss_hot, ss_cold and ff_cold against 0.2 LSB (``signoff sim`` runs on this version,
+  extracted). The input pair's gate-drain capacitance takes a charge that follows the output's
+  change within a pass, and a signal pass starts from the last residue while a reference pass
+  hardly moves. The model carries the same coupling (0.50 to 0.54 fF from its AC run) and puts the
+  nominal DNL at codes 384 and 640 at -0.14 LSB at ss_cold, inside its yield.
 - offset_after_storage reads 81 and -73 uV at tt and 45 and -40 uV at ss_cold (mean +- 3 sigma)
   against 35 uV. The model draws each op-amp's offset with the sigma of eight samples of the same
   deck (22 to 24 uV on commit 9690c64) and still reaches the yield above.

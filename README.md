@@ -162,8 +162,12 @@ Both sets now close their top switches one gate after the reset lets go (doc/fai
 
 The sign-off simulates Magic's extraction of ota and sccore with each device's parallel fingers
 merged into one multi-finger instance (layout/merge_fingers.py, `make extracted`). signoff checks
-the merged netlist against the schematic and against Magic's capacitance. The devices and every
-wiring capacitor are the same, and a whole-converter conversion runs in about half the time.
+the merged netlist against the schematic and against Magic's capacitance. Every device's total
+width, junction areas and perimeters and every wiring capacitor are the same, but the kit's model
+gives a device of ng fingers less drain and gate capacitance than the same fingers as separate
+devices. The settling figures hold for the merged form. With the fingers kept apart the signal
+loop's recirculating passes at ss_hot miss 0.5 LSB. A whole-converter conversion on the merged
+netlist runs in about half the time.
 
 The drawn cells cover 82,564 um2 (ota, 282.0 by 292.8 um) and 94,660 um2 (sccore, 279.2 by
 339.0 um), both clean in the kit's DRC deck and matched by LVS. Each cell is drawn as a mirror
